@@ -220,3 +220,11 @@ C {lab_pin.sym} 4680 300 0 0 {name=l124 lab=settle_n}
 C {lab_pin.sym} 4720 330 0 1 {name=l125 lab=IN}
 C {lab_pin.sym} 4720 300 0 1 {name=l126 lab=VDD}
 T {bypass, p side, low Vt} 4870 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 2500 100 0 0 {name=D1 model=model__parasitic__diode_ps2nw area=120 perim=44 spiceprefix=""}
+C {lab_pin.sym} 2500 70 0 1 {name=l127 lab=zr}
+C {lab_pin.sym} 2500 130 0 1 {name=l128 lab=VSS}
+T {M11 well to substrate, 12 um x 10 um} 2530 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 2500 500 0 0 {name=D2 model=model__parasitic__diode_ps2nw area=120 perim=44 spiceprefix=""}
+C {lab_pin.sym} 2500 470 0 1 {name=l129 lab=fold}
+C {lab_pin.sym} 2500 530 0 1 {name=l130 lab=VSS}
+T {M13 well to substrate, 12 um x 10 um} 2530 490 0 0 0.2 0.2 {}

@@ -10,6 +10,9 @@ C {opin.sym} -400 -660 0 0 {name=l2 lab=IINT}
 C {opin.sym} -400 -620 0 0 {name=l3 lab=ICMP}
 C {opin.sym} -400 -580 0 0 {name=l4 lab=IAAF}
 C {opin.sym} -400 -540 0 0 {name=l5 lab=IPG}
+C {opin.sym} -400 -380 0 0 {name=l71 lab=IGUARD}
+C {opin.sym} -400 -340 0 0 {name=l72 lab=IVCM}
+C {opin.sym} -400 -300 0 0 {name=l73 lab=ITHR}
 C {iopin.sym} -400 -500 0 0 {name=l6 lab=VDD}
 C {iopin.sym} -400 -460 0 0 {name=l7 lab=VSS}
 T {Core} -60 -830 0 0 0.3 0.3 {}
@@ -115,3 +118,21 @@ C {lab_pin.sym} 880 -60 0 0 {name=l68 lab=pgate}
 C {lab_pin.sym} 920 -30 0 1 {name=l69 lab=IPG}
 C {lab_pin.sym} 920 -60 0 1 {name=l70 lab=VDD}
 T {1 uA to IPG} 1020 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=MO6 L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 70 0 1 {name=l74 lab=VDD}
+C {lab_pin.sym} 880 100 0 0 {name=l75 lab=pgate}
+C {lab_pin.sym} 920 130 0 1 {name=l76 lab=IGUARD}
+C {lab_pin.sym} 920 100 0 1 {name=l77 lab=VDD}
+T {1 uA to IGUARD} 1020 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 260 0 0 {name=MO7 L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 230 0 1 {name=l79 lab=VDD}
+C {lab_pin.sym} 880 260 0 0 {name=l80 lab=pgate}
+C {lab_pin.sym} 920 290 0 1 {name=l81 lab=IVCM}
+C {lab_pin.sym} 920 260 0 1 {name=l82 lab=VDD}
+T {1 uA to IVCM} 1020 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 420 0 0 {name=MO8 L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 390 0 1 {name=l84 lab=VDD}
+C {lab_pin.sym} 880 420 0 0 {name=l85 lab=pgate}
+C {lab_pin.sym} 920 450 0 1 {name=l86 lab=ITHR}
+C {lab_pin.sym} 920 420 0 1 {name=l87 lab=VDD}
+T {1 uA to ITHR} 1020 410 0 0 0.2 0.2 {}

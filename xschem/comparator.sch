@@ -37,7 +37,7 @@ C {lab_pin.sym} 520 70 0 1 {name=l13 lab=diode}
 C {lab_pin.sym} 480 100 0 0 {name=l14 lab=IN}
 C {lab_pin.sym} 520 130 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 520 100 0 1 {name=l16 lab=VSS}
-T {Large pair (40 um2 each) as separate instances, for 1.2 mV offset sigma. Low Vt leaves the tail headroom at 0.7 V.} 560 90 0 0 0.2 0.2 {}
+T {Large pair (40 um2 each) as separate instances. With the loads the offset sigma is about 1.5 mV. Low Vt leaves the tail headroom at 0.7 V.} 560 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 300 0 0 {name=M5 L=4 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 270 0 1 {name=l17 lab=amp}
 C {lab_pin.sym} 480 300 0 0 {name=l18 lab=ref}
@@ -45,24 +45,24 @@ C {lab_pin.sym} 520 330 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 520 300 0 1 {name=l20 lab=VSS}
 T {Matched to M4. The threshold drives this side so that the mux step acts on amp directly.} 560 290 0 0 0.2 0.2 {}
 T {Load and second stage} 1100 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 100 0 0 {name=M6 L=20 W=2.52 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 100 0 0 {name=M6 L=4 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1080 100 0 0 {name=l22 lab=diode}
 C {lab_pin.sym} 1120 130 0 1 {name=l23 lab=diode}
 C {lab_pin.sym} 1120 100 0 1 {name=l24 lab=VDD}
-T {load diode, long for low gm and low offset share} 1160 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 300 0 0 {name=M7 L=20 W=2.52 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {load diode, wide for a low Vsg, so IN works to 1.35 V on 1.62 V} 1160 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 300 0 0 {name=M7 L=4 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 1080 300 0 0 {name=l26 lab=diode}
 C {lab_pin.sym} 1120 330 0 1 {name=l27 lab=amp}
 C {lab_pin.sym} 1120 300 0 1 {name=l28 lab=VDD}
 T {load mirror, matched to M6} 1160 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 500 0 0 {name=M8 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 500 0 0 {name=M8 L=4 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 470 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 1080 500 0 0 {name=l30 lab=amp}
 C {lab_pin.sym} 1120 530 0 1 {name=l31 lab=drive}
 C {lab_pin.sym} 1120 500 0 1 {name=l32 lab=VDD}
-T {common source, small gate keeps amp fast} 1160 490 0 0 0.2 0.2 {}
+T {common source, as M6, so amp trips near the diode voltage} 1160 490 0 0 0.2 0.2 {}
 T {Schmitt input stage} 1700 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M9 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 70 0 1 {name=l33 lab=lower}

@@ -54,13 +54,13 @@ C {lab_pin.sym} 20 130 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l30 lab=VSS}
 T {IB diode, unit 8/8} -30 0 0 0 0.2 0.2 {}
 T {second stage} 880 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -300 0 0 {name=M5 L=3 W=420 nf=28 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -300 0 0 {name=M5 L=8 W=280 nf=28 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 940 -330 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 900 -300 0 0 {name=l32 lab=stage1}
 C {lab_pin.sym} 940 -270 0 1 {name=l33 lab=OUT}
 C {lab_pin.sym} 940 -300 0 1 {name=l34 lab=VDD}
-T {driver 14 uA, wide for
-0.12 V headroom at 1.5 V} 890 -400 0 0 0.2 0.2 {}
+T {driver 14 uA, same current density
+and L as M3, so no systematic offset} 890 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 100 0 0 {name=M6 L=8 W=112 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 70 0 1 {name=l35 lab=OUT}
 C {lab_pin.sym} 900 100 0 0 {name=l36 lab=IB}

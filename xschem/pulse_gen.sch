@@ -244,7 +244,7 @@ C {lab_pin.sym} 2200 -10 0 1 {name=l148 lab=SETTLE}
 C {lab_pin.sym} 2200 50 0 1 {name=l149 lab=settle_late}
 C {lab_pin.sym} 2180 20 0 0 {name=l150 lab=VSS}
 T {trigger window} 2320 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 20 0 0 {name=CD1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 20 0 0 {name=CD1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2760 -10 0 1 {name=l151 lab=settle_late}
 C {lab_pin.sym} 2760 50 0 1 {name=l152 lab=VSS}
 T {trigger window} 2880 10 0 0 0.2 0.2 {}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 2200 150 0 1 {name=l153 lab=RANGE}
 C {lab_pin.sym} 2200 210 0 1 {name=l154 lab=range_late}
 C {lab_pin.sym} 2180 180 0 0 {name=l155 lab=VSS}
 T {trigger window} 2320 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 180 0 0 {name=CD2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 180 0 0 {name=CD2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2760 150 0 1 {name=l156 lab=range_late}
 C {lab_pin.sym} 2760 210 0 1 {name=l157 lab=VSS}
 T {trigger window} 2880 170 0 0 0.2 0.2 {}
@@ -262,7 +262,7 @@ C {lab_pin.sym} 2200 310 0 1 {name=l158 lab=range_b}
 C {lab_pin.sym} 2200 370 0 1 {name=l159 lab=range_b_late}
 C {lab_pin.sym} 2180 340 0 0 {name=l160 lab=VSS}
 T {trigger window} 2320 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 340 0 0 {name=CD3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 340 0 0 {name=CD3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2760 310 0 1 {name=l161 lab=range_b_late}
 C {lab_pin.sym} 2760 370 0 1 {name=l162 lab=VSS}
 T {trigger window} 2880 330 0 0 0.2 0.2 {}
@@ -304,27 +304,63 @@ C {lab_pin.sym} 3380 -120 0 0 {name=l184 lab=RANGE}
 C {lab_pin.sym} 3420 -90 0 1 {name=l185 lab=timer}
 C {lab_pin.sym} 3420 -120 0 1 {name=l186 lab=VDD}
 T {and RANGE low} 3520 -130 0 0 0.2 0.2 {}
-T {Each pair charges the timer while its input and the late copy disagree, for about 60 ns.} 3340 -50 0 0 0.2 0.2 {}
+T {Each pair charges the timer while its input and the late copy disagree, for about 120 ns.} 3340 -50 0 0 0.2 0.2 {}
 T {The pair must bring the timer to VDD within that window at slow_cold.} 3340 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 100 0 0 {name=MR7 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 70 0 1 {name=l187 lab=timer}
-C {lab_pin.sym} 3380 100 0 0 {name=l188 lab=IB}
-C {lab_pin.sym} 3420 130 0 1 {name=l189 lab=VSS}
-C {lab_pin.sym} 3420 100 0 1 {name=l190 lab=VSS}
-T {timer discharge, IB/8} 3520 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3420 70 0 1 {name=l400 lab=hold}
+C {lab_pin.sym} 3380 100 0 0 {name=l401 lab=IB}
+C {lab_pin.sym} 3420 130 0 1 {name=l402 lab=stack1}
+C {lab_pin.sym} 3420 100 0 1 {name=l403 lab=VSS}
+T {hold discharge, eight in series:
+IB/64, about 15 nA} 3520 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 200 0 0 {name=MR8 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 170 0 1 {name=l404 lab=stack1}
+C {lab_pin.sym} 3380 200 0 0 {name=l405 lab=IB}
+C {lab_pin.sym} 3420 230 0 1 {name=l406 lab=stack2}
+C {lab_pin.sym} 3420 200 0 1 {name=l407 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 100 0 0 {name=MR9 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 70 0 1 {name=l408 lab=stack2}
+C {lab_pin.sym} 3680 100 0 0 {name=l409 lab=IB}
+C {lab_pin.sym} 3720 130 0 1 {name=l410 lab=stack3}
+C {lab_pin.sym} 3720 100 0 1 {name=l411 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 200 0 0 {name=MR10 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 170 0 1 {name=l412 lab=stack3}
+C {lab_pin.sym} 3680 200 0 0 {name=l413 lab=IB}
+C {lab_pin.sym} 3720 230 0 1 {name=l414 lab=stack4}
+C {lab_pin.sym} 3720 200 0 1 {name=l415 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 100 0 0 {name=MR11 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4320 70 0 1 {name=l416 lab=stack4}
+C {lab_pin.sym} 4280 100 0 0 {name=l417 lab=IB}
+C {lab_pin.sym} 4320 130 0 1 {name=l418 lab=stack5}
+C {lab_pin.sym} 4320 100 0 1 {name=l419 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 200 0 0 {name=MR12 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4320 170 0 1 {name=l420 lab=stack5}
+C {lab_pin.sym} 4280 200 0 0 {name=l421 lab=IB}
+C {lab_pin.sym} 4320 230 0 1 {name=l422 lab=stack6}
+C {lab_pin.sym} 4320 200 0 1 {name=l423 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 100 0 0 {name=MR13 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 70 0 1 {name=l424 lab=stack6}
+C {lab_pin.sym} 4580 100 0 0 {name=l425 lab=IB}
+C {lab_pin.sym} 4620 130 0 1 {name=l426 lab=stack7}
+C {lab_pin.sym} 4620 100 0 1 {name=l427 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 200 0 0 {name=MR14 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 170 0 1 {name=l428 lab=stack7}
+C {lab_pin.sym} 4580 200 0 0 {name=l429 lab=IB}
+C {lab_pin.sym} 4620 230 0 1 {name=l430 lab=VSS}
+C {lab_pin.sym} 4620 200 0 1 {name=l431 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3960 100 0 0 {name=CR1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3960 70 0 1 {name=l191 lab=timer}
 C {lab_pin.sym} 3960 130 0 1 {name=l192 lab=VSS}
-T {reset width, 3 us} 4080 90 0 0 0.2 0.2 {}
+T {kick width, 3 us} 4080 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 300 0 0 {name=MP12 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3420 270 0 1 {name=l193 lab=VDD}
-C {lab_pin.sym} 3380 300 0 0 {name=l194 lab=timer}
+C {lab_pin.sym} 3380 300 0 0 {name=l194 lab=hold}
 C {lab_pin.sym} 3420 330 0 1 {name=l195 lab=RSTB}
 C {lab_pin.sym} 3420 300 0 1 {name=l196 lab=VDD}
 T {timer trip, long L} 3520 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 460 0 0 {name=MN12 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3420 430 0 1 {name=l197 lab=RSTB}
-C {lab_pin.sym} 3380 460 0 0 {name=l198 lab=timer}
+C {lab_pin.sym} 3380 460 0 0 {name=l198 lab=hold}
 C {lab_pin.sym} 3420 490 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 3420 460 0 1 {name=l200 lab=VSS}
 T {timer trip, long L} 3520 450 0 0 0.2 0.2 {}
@@ -340,3 +376,34 @@ C {lab_pin.sym} 3380 820 0 0 {name=l206 lab=RSTB}
 C {lab_pin.sym} 3420 850 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 3420 820 0 1 {name=l208 lab=VSS}
 T {RST driver, 50 fF} 3520 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 100 0 0 {name=MR15 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 70 0 1 {name=l420 lab=timer}
+C {lab_pin.sym} 4980 100 0 0 {name=l421 lab=IB}
+C {lab_pin.sym} 5020 130 0 1 {name=l422 lab=VSS}
+C {lab_pin.sym} 5020 100 0 1 {name=l423 lab=VSS}
+T {timer discharge, IB/8} 5120 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 300 0 0 {name=MK1 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 270 0 1 {name=l424 lab=VDD}
+C {lab_pin.sym} 4980 300 0 0 {name=l425 lab=timer}
+C {lab_pin.sym} 5020 330 0 1 {name=l426 lab=kick_b}
+C {lab_pin.sym} 5020 300 0 1 {name=l427 lab=VDD}
+T {timer trip, long L} 5120 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 460 0 0 {name=MK2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 430 0 1 {name=l428 lab=kick_b}
+C {lab_pin.sym} 4980 460 0 0 {name=l429 lab=timer}
+C {lab_pin.sym} 5020 490 0 1 {name=l430 lab=VSS}
+C {lab_pin.sym} 5020 460 0 1 {name=l431 lab=VSS}
+T {timer trip, long L} 5120 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 660 0 0 {name=MK3 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 630 0 1 {name=l432 lab=VDD}
+C {lab_pin.sym} 4980 660 0 0 {name=l433 lab=kick_b}
+C {lab_pin.sym} 5020 690 0 1 {name=l434 lab=hold}
+C {lab_pin.sym} 5020 660 0 1 {name=l435 lab=VDD}
+T {charges hold to VDD during the kick, under 0.5 us at slow_cold} 5120 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 100 0 0 {name=CR2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5400 70 0 1 {name=l436 lab=hold}
+C {lab_pin.sym} 5400 130 0 1 {name=l437 lab=VSS}
+T {reset width, 0.3 to 0.5 ms: over eight time
+constants of the 5 V reset switch on 21 pF at slow_cold} 5520 90 0 0 0.2 0.2 {}
+T {A short kick from the timer charges hold, which the stack then drains
+slowly. The kick's own timer keeps the triggers' 120 ns windows short.} 5000 -50 0 0 0.2 0.2 {}
