@@ -29,25 +29,28 @@ rbridge_i vin_s vin 650
 rbridge_r vr_s vr 650
 
 * ---------------------------------------------------------------- references
-xbias     iota iint icmp iaaf ipg vdd 0                    bias_gen
-xladder   ref vth_hi vcm vth_lo 0                          ref_ladder
+xbias     iota iint icmp iaaf ipg iguard ivcm ithr vdd 0   bias_gen
+xladder   ref ref_hi ref_cm ref_lo 0                       ref_ladder
+xvcm      ref_cm vcm ivcm vdd 0                            vcm_buf
 xdcm      vcm 0       sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=49
 rpg       ipg 0 100k
 
 * ---------------------------------------------------------------- amplifier
 rrange    range_src range 200
-xamp      vin vr vcm servo_b range 0 vdd iota amp_a amp_b vdd 0   ccia
+xamp      vin vr vcm servo_b range 0 vdd iota iguard amp_a amp_b vdd 0   ccia
 vprobe_amp amp_b amp_a dc 0 ac 0
 iprobe_amp 0 amp_b dc 0 ac 0
 cwire_amp amp_b 0 100f
+xthr      vfilt ref_hi ref_cm vth_hi vth_lo ithr vdd 0      threshold_ref
 xcmp      amp_b vth_hi vth_lo out icmp vdd 0               comparator
 cout      out 0 50f
 
 * ---------------------------------------------------------------- operating point aid
 * Each 1e18 H inductor lies across a bias element. It is a short at DC, so
-* the operating point puts suma and sumb at their settled values, which
-* Newton cannot find through elements of hundreds of TOhm. At 1 mHz and
-* above it is over 6e15 Ohm, far above the elements themselves.
+* the operating point puts suma and sumb on their attractors, which Newton
+* cannot find through elements of TOhm. At 1 mHz it is 6e15 Ohm, above the
+* elements at tt and fast_hot and far above the nodes' 21 pF at every
+* frequency that the benches read.
 lhold_a   xamp.suma vcm 1e18
 lhold_b   xamp.sumb xamp.tap 1e18
 
@@ -61,6 +64,7 @@ vprobe_servo servo_b int_a dc 0 ac 0
 iprobe_servo 0 servo_b dc 0 ac 0
 vprobe_integ integ_b int_a dc 0 ac 0
 iprobe_integ 0 integ_b dc 0 ac 0
-xcint     sumi integ_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=980
+xcint     sumi cint_plate sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=980
+xrint     cint_plate integ_b 0 sky130_fd_pr__res_high_po_0p35 l=90
 cwire_i   sumi 0 20f
 cwire_v   int_a 0 50f

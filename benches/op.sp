@@ -4,6 +4,7 @@
 * so vamp must equal sumi. S3 left closed would pull them apart.
 
 .include stimulus.inc
+.include aid.inc
 
 vsettle   settle_src 0 {vdd}
 vclock    clk_src 0 0

@@ -1,34 +1,25 @@
 * range_change.sp   RANGE moved under SETTLE with 25 mV stored on vint
 * ============================================================================
-* A 25 mV offset steps in after the reset and is taken up by vint. RANGE then
-* changes while SETTLE is still asserted, which fires the reset again, and the
-* channel must give its 20 edges in the new range. Up is 1 mV to 3 mV range
-* with V_in above V_R, down the reverse with V_in below V_R.
+* A 25 mV offset steps in after the operating point and is taken up by vint.
+* RANGE then changes while SETTLE is still asserted, which fires the reset
+* (up to 0.35 ms), and the channel must give its 20 edges in the new range.
+* Up is 1 mV to 3 mV range with V_in above V_R, down the reverse with V_in
+* below V_R.
 
 .include stimulus.inc
+.include aid.inc
 
 * ---------------------------------------------------------------- sequence
 .param direction = 1
 .param before    = {direction < 0}
 .param after     = {direction > 0}
 .param nominal   = {1m + 2m*after}
-.param slope     = {vdd*9/2600}
-.param ramp      = {2*nominal/slope}
-.param tooth     = {1.5*nominal/slope}
-.param tramp     = 1.5m
-.param tsine     = 15.25m
-.param tstop     = 35.5m
-.csparam tramp = {tramp}
-.csparam tsine = {tsine}
-.csparam tstop = {tstop}
+.include field.inc
 
-vsettle   settle_src 0 pwl(0 {vdd} 0.4m {vdd} {0.4m + 10n} 0)
+vsettle   settle_src 0 pwl(0 {vdd} 1.2m {vdd} {1.2m + 10n} 0)
 vclock    clk_src 0 pulse(0 {vdd} 1m 10n 10n 10m 20m)
 vrange    range_src 0 pwl(0 {before*vdd} 0.2m {before*vdd} {0.2m + 10n} {after*vdd})
 voffset   offset 0 pwl(0 0 20u 0 21u {25m*direction})
-vramp     bfield sine pwl(0 0 {tramp} 0 {tramp + 2m} {-ramp} {tramp + 6.5m} {ramp}
-+                         {tramp + 11m} {-ramp} {tramp + 13m} 0)
-vsine     sine 0 sin(0 {-tooth} 1k {tsine})
 
 .control
 set wr_singlescale
@@ -37,14 +28,15 @@ foreach direction 1 -1
   alterparam direction = $direction
   reset
   tran 2u $&tstop 0 2u
-  let signal = v(vr) - v(vin)
-  let level  = v(out)/v(vdd)
-  set file = down
+  set stem = range_down
   if $direction > 0
-    set file = up
+    set stem = range_up
   end
-  wrdata range_{$file}.txt signal level
-  echo "$&tramp $&tsine $&tsine $&tstop" > range_{$file}.win
+  .include field.ctl
+  meas tran reset_on  when v(xdut.rst)=0.8 rise=1
+  meas tran reset_off when v(xdut.rst)=0.8 fall=1 td=reset_on
+  let width = (reset_off - reset_on)*1e6
+  echo "reset_{$stem}_us = $&width"
 end
 .endc
 .end

@@ -9,12 +9,15 @@ vreference ref_src 0 1.2
 rreference ref_src ref 100
 
 * ---------------------------------------------------------------- references
-xbias     iota iint icmp iaaf ipg vdd 0                    bias_gen
-xladder   ref vth_hi vcm vth_lo 0                          ref_ladder
+xbias     iota iint icmp iaaf ipg iguard ivcm ithr vdd 0   bias_gen
+xladder   ref ref_hi ref_cm ref_lo 0                       ref_ladder
+xvcm      ref_cm vcm ivcm vdd 0                            vcm_buf
 xdcm      vcm 0       sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=49
 rcmp      icmp 0 100k
 raaf      iaaf 0 100k
 rota      iota 0 100k
+rguard    iguard 0 100k
+rthr      ithr 0 100k
 
 * ---------------------------------------------------------------- filter output
 rfilter   vfilt_src vfilt 10meg
@@ -33,7 +36,8 @@ vsumi     sumi sumi_cap 0
 * The integrator has no DC feedback of its own here. This conductance gives
 * the operating point one and is gone from the first microsecond on.
 bhold     vint sumi_cap i = v(vint, sumi_cap)*1n*(time < 1u)
-xcint     sumi_cap vint   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=980
+xcint     sumi_cap cint_plate sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=980
+xrint     cint_plate vint 0 sky130_fd_pr__res_high_po_0p35 l=90
 cwire_i   sumi 0 20f
 cwire_v   vint 0 50f
 
@@ -42,5 +46,5 @@ cwire_v   vint 0 50f
 * vint most. The amplifier itself is left out: without its servo it has no
 * operating point.
 xc3       vcm vint    sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=10
-xrdlo     tap vcm     0 sky130_fd_pr__res_high_po_0p35 l=100
-xrdmid    vint tap    0 sky130_fd_pr__res_high_po_0p35 l=4250
+xrdlo     tap vcm     0 sky130_fd_pr__res_high_po_0p35 l=212
+xrdmid    vint tap    0 sky130_fd_pr__res_high_po_0p35 l=4258

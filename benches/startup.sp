@@ -10,13 +10,16 @@
 .csparam tsample = {tsample}
 .csparam tstop = {tstop}
 vsupply   vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-xbias     iota iint icmp iaaf ipg vdd 0                    bias_gen
+xbias     iota iint icmp iaaf ipg iguard ivcm ithr vdd 0   bias_gen
 vsense    iota iota_load 0
 xload1    iota_load iota_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload2    iint iint 0 0       sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload3    icmp icmp 0 0       sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload4    iaaf iaaf 0 0       sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload5    ipg ipg 0 0         sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload6    iguard iguard 0 0   sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload7    ivcm ivcm 0 0       sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload8    ithr ithr 0 0       sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 * settled value at the full supply

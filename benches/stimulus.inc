@@ -38,19 +38,12 @@ cout      out 0 50f
 
 xdut vdd 0 vin vr ref clk range trim1 trim0 settle out tooth_afe
 
-* ---------------------------------------------------------------- operating point aid
-* A 1 nS conductance across each bias element during the operating point
-* puts suma and sumb at their settled values, which Newton cannot find
-* through elements of hundreds of TOhm. It is gone from the first
-* nanosecond on.
-bhold_a   xdut.xamp.suma xdut.vcm i = v(xdut.xamp.suma, xdut.vcm)*1n*(time < 1n)
-bhold_b   xdut.xamp.sumb xdut.xamp.tap i = v(xdut.xamp.sumb, xdut.xamp.tap)*1n*(time < 1n)
-
 * OUT low at the operating point. The comparator's own nodes must agree,
 * or Newton lands in the other state.
 .nodeset v(out)=0 v(xdut.xcmp.amp)=0.4 v(xdut.xcmp.drive)=1.8
 +        v(xdut.xcmp.ref)=1.1 v(xdut.xcmp.tap)=1.1
 
-* The bias elements' inner nodes sit on femtoampere currents, and at the
-* default 1 uV the first comparator edge stalls the time step on them.
+* The first cut's bias elements had inner nodes on femtoampere currents,
+* and at the default 1 uV the first comparator edge stalled the time step
+* on them. The guarded elements have not been run without this setting.
 .option vntol=1e-5

@@ -3,6 +3,7 @@
 * The bridge has its own source, so I(VDD) and I(REF) hold the channel alone.
 
 .include stimulus.inc
+.include aid.inc
 
 vsettle   settle_src 0 pwl(0 {vdd} 0.3m {vdd} {0.3m + 10n} 0)
 vclock    clk_src 0 pulse(0 {vdd} 1m 10n 10n 10m 20m)

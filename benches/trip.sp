@@ -4,9 +4,13 @@
 * is the signal at OUT's rising edge, the negative one at its falling edge.
 * Each range settles for 105 (1 mV) or 265 (3 mV) clock periods of
 * duty-cycled operation, three servo time constants at fast_hot where the
-* pulse is shortest, before a triangle is swept in a window with no pulse.
+* pulse is shortest. Then four periods of a 500 Hz triangle, from its
+* negative peak, run in the window with no pulse, and the last period is
+* read. The thresholds ride on the filtered baseline, which needs a period
+* to reach its steady ripple.
 
 .include stimulus.inc
+.include aid.inc
 
 * ---------------------------------------------------------------- sequence
 .param periods   = 105
@@ -23,13 +27,7 @@
 vsettle   settle_src 0 pwl(0 {vdd} {tsettle} {vdd} {tsettle + 10n} 0)
 vclock    clk_src 0 pulse(0 {vdd} {tclock} 10n 10n 10m 20m)
 vrange    range_src 0 {rangebit*vdd}
-vfield    bfield 0 pwl(0 0 {ttriangle} 0 {ttriangle + 2m} {-amplitude} {ttriangle + 8m} {amplitude}
-+                      {ttriangle + 14m} {-amplitude} {ttriangle + 16m} 0)
-* Time points every 5 us across the triangle. With the 1 ms steps of the
-* settling part the comparator's edge can land inside one step, and is then
-* read up to a whole step late.
-vtick     tick 0 pulse(0 1 {ttriangle} 1u 1u 8u 20u 800)
-rtick     tick 0 1meg
+.include triangle.inc
 
 voffset   offset 0 0
 
@@ -39,7 +37,7 @@ voffset   offset 0 0
 tran 1m $&tstop 0 1m
 let signal = v(vr) - v(vin)
 let level  = v(out)/v(vdd)
-meas tran tup   when level=0.5 rise=1 td=$&ttriangle
+meas tran tup   when level=0.5 rise=last td=$&ttriangle
 meas tran tdown when level=0.5 fall=1 td=$&tup
 meas tran vup   find signal at=tup
 meas tran vdown find signal at=tdown
@@ -56,7 +54,7 @@ reset
 tran 1m $&tstop 0 1m
 let signal = v(vr) - v(vin)
 let level  = v(out)/v(vdd)
-meas tran tup   when level=0.5 rise=1 td=$&ttriangle
+meas tran tup   when level=0.5 rise=last td=$&ttriangle
 meas tran vup   find signal at=tup
 meas tran tdown when level=0.5 fall=1 td=$&tup
 meas tran vdown find signal at=tdown

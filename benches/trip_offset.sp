@@ -1,10 +1,14 @@
 * trip_offset.sp   trip points with 25 mV between V_in and V_R
 * ============================================================================
-* The offset steps in after the SETTLE reset, while SETTLE still holds the
-* resistor closed, so vint takes it up. The trip points are read from the
-* excursion of V_R minus V_in about its level before the triangle.
+* The offset steps in after the operating point, while SETTLE still holds
+* the resistor closed, so vint takes it up. The trip points are read from
+* the excursion of V_R minus V_in about its level before the triangle, on
+* the last period of the triangle of trip.sp. Each run also prints how far
+* vfilt sits from VCM under the triangle, and vamp minus vfilt at both
+* edges, which shows the thresholds riding on the filtered baseline.
 
 .include stimulus.inc
+.include aid.inc
 
 * ---------------------------------------------------------------- sequence
 .param rangebit  = 0
@@ -22,13 +26,7 @@
 vsettle   settle_src 0 pwl(0 {vdd} {tsettle} {vdd} {tsettle + 10n} 0)
 vclock    clk_src 0 pulse(0 {vdd} {tclock} 10n 10n 10m 20m)
 vrange    range_src 0 {rangebit*vdd}
-vfield    bfield 0 pwl(0 0 {ttriangle} 0 {ttriangle + 2m} {-amplitude} {ttriangle + 8m} {amplitude}
-+                      {ttriangle + 14m} {-amplitude} {ttriangle + 16m} 0)
-* Time points every 5 us across the triangle. With the 1 ms steps of the
-* settling part the comparator's edge can land inside one step, and is then
-* read up to a whole step late.
-vtick     tick 0 pulse(0 1 {ttriangle} 1u 1u 8u 20u 800)
-rtick     tick 0 1meg
+.include triangle.inc
 
 voffset   offset 0 pwl(0 0 20u 0 21u {25m*polarity})
 
@@ -43,12 +41,26 @@ foreach rangebit 0 1
     let signal = v(vr) - v(vin)
     let level  = v(out)/v(vdd)
     meas tran baseline find signal at=$&ttriangle
-    meas tran tup   when level=0.5 rise=1 td=$&ttriangle
+    meas tran tup   when level=0.5 rise=last td=$&ttriangle
     meas tran tdown when level=0.5 fall=1 td=$&tup
     meas tran vup   find signal at=tup
     meas tran vdown find signal at=tdown
+    meas tran filtered find v(xdut.vfilt) at=$&ttriangle
+    meas tran common   find v(xdut.vcm) at=$&ttriangle
+    meas tran nodea    find v(xdut.xamp.suma) at=$&ttriangle
+    meas tran nodeb    find v(xdut.xamp.sumb) at=$&ttriangle
+    meas tran tapb     find v(xdut.xamp.tap) at=$&ttriangle
+    meas tran filtup   find v(xdut.vfilt) at=tup
+    meas tran ampup    find v(xdut.vamp) at=tup
+    meas tran filtdown find v(xdut.vfilt) at=tdown
+    meas tran ampdown  find v(xdut.vamp) at=tdown
     let pos = (vup - baseline)*1e3
     let neg = (vdown - baseline)*1e3
+    let drift = (filtered - common)*1e3
+    let heldsuma = (nodea - common)*1e3
+    let heldsumb = (nodeb - tapb)*1e3
+    let above = (ampup - filtup)*1e3
+    let below = (ampdown - filtdown)*1e3
     set side = offn
     if $polarity > 0
       set side = offp
@@ -59,6 +71,11 @@ foreach rangebit 0 1
     end
     echo "{$side}_pos_{$range}mv_mv = $&pos"
     echo "{$side}_neg_{$range}mv_mv = $&neg"
+    echo "{$side}_filt_{$range}mv_mv = $&drift"
+    echo "{$side}_suma_{$range}mv_mv = $&heldsuma"
+    echo "{$side}_sumb_{$range}mv_mv = $&heldsumb"
+    echo "{$side}_above_{$range}mv_mv = $&above"
+    echo "{$side}_below_{$range}mv_mv = $&below"
   end
 end
 .endc

@@ -3,9 +3,9 @@
 # ============================================================================
 # Usage: tclsh edges.tcl STEM SUFFIX ...
 # Reads STEM_SUFFIX.txt (time, signal, level with a header line, as wrdata
-# writes them) and STEM_SUFFIX.win (ramp start, ramp end, tooth start, tooth
-# end) from $SIGNOFF_DIR, and prints edges_SUFFIX, delay_SUFFIX_us and the
-# trip levels that the ramp gave.
+# writes them) and STEM_SUFFIX.win (start and end of the slow triangle, of
+# the fast triangle and of the tooth field) from $SIGNOFF_DIR, and prints
+# edges_SUFFIX, delay_SUFFIX_us and the static trip levels.
 
 namespace eval edges {}
 
@@ -49,8 +49,8 @@ proc edges::read_windows {path} {
     set channel [open $path r]
     set fields [regexp -all -inline {\S+} [read $channel]]
     close $channel
-    if {[llength $fields] != 4} {
-        error "$path: expected four times, got '$fields'"
+    if {[llength $fields] != 6} {
+        error "$path: expected six times, got '$fields'"
     }
     foreach field $fields {
         if {![string is double -strict $field]} {
@@ -105,19 +105,46 @@ proc edges::value_at {wave column at} {
 }
 
 # ---------------------------------------------------------------- trip levels
-# The signal at the first rising output edge of the ramp, and at the first
-# falling edge after it. A falling edge before any rising one only resets
-# an output that started high.
-proc edges::trip_levels {wave start stop} {
-    set rising [lindex [crossings $wave 2 0.5 rise $start $stop] 0]
+# Slope of column at time at, from the samples span either side.
+proc edges::slope {wave column at span} {
+    set after [value_at $wave $column [expr {$at + $span}]]
+    set before [value_at $wave $column [expr {$at - $span}]]
+    return [expr {($after - $before) / (2.0 * $span)}]
+}
+
+# Signal and its slope at the last rising output edge of a triangle, and at
+# the first falling edge after it. The last period is taken because the
+# filter under the thresholds needs one period to reach its steady ripple.
+proc edges::triangle_levels {wave start stop} {
+    set rising [lindex [crossings $wave 2 0.5 rise $start $stop] end]
     if {$rising eq {}} {
-        error "the ramp from $start to $stop s gave no rising output edge"
+        error "the triangle from $start to $stop s gave no rising output edge"
     }
     set falling [lindex [crossings $wave 2 0.5 fall $rising $stop] 0]
     if {$falling eq {}} {
-        error "the ramp from $start to $stop s gave no falling output edge after the rising one"
+        error "the triangle from $start to $stop s gave no falling output edge after the rising one"
     }
-    return [list [value_at $wave 1 $rising] [value_at $wave 1 $falling]]
+    set levels {}
+    foreach at [list $rising $falling] {
+        lappend levels [value_at $wave 1 $at] [slope $wave 1 $at 10e-6]
+    }
+    return $levels
+}
+
+# A triangle reads the static level plus its slope times the channel's lag.
+# Two triangles of different slope give the lag and so the static level.
+proc edges::static_level {level1 slope1 level2 slope2} {
+    if {$slope1 * $slope2 <= 0 || abs($slope2) < 1.5 * abs($slope1)} {
+        error "triangle slopes $slope1 and $slope2 V/s are too close to part lag from level"
+    }
+    set lag [expr {($level2 - $level1) / ($slope2 - $slope1)}]
+    return [expr {$level1 - $slope1 * $lag}]
+}
+
+proc edges::trip_levels {wave slow_start slow_stop fast_start fast_stop} {
+    lassign [triangle_levels $wave $slow_start $slow_stop] up1 rise1 down1 fall1
+    lassign [triangle_levels $wave $fast_start $fast_stop] up2 rise2 down2 fall2
+    return [list [static_level $up1 $rise1 $up2 $rise2] [static_level $down1 $fall1 $down2 $fall2]]
 }
 
 # ---------------------------------------------------------------- edges and delay
@@ -146,8 +173,8 @@ proc edges::count_and_delay {wave positive start stop} {
 proc edges::report {folder stem suffix} {
     set base [file join $folder [expr {$suffix eq "" ? $stem : "${stem}_$suffix"}]]
     set wave [read_wave $base.txt]
-    lassign [read_windows $base.win] ramp_start ramp_stop tooth_start tooth_stop
-    lassign [trip_levels $wave $ramp_start $ramp_stop] positive negative
+    lassign [read_windows $base.win] slow_start slow_stop fast_start fast_stop tooth_start tooth_stop
+    lassign [trip_levels $wave $slow_start $slow_stop $fast_start $fast_stop] positive negative
     lassign [count_and_delay $wave $positive $tooth_start $tooth_stop] count delay
     set tag [expr {$suffix eq "" ? "" : "_$suffix"}]
     return [list \
