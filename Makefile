@@ -26,6 +26,7 @@ build/xschem:
 # ---------------------------------------------------------------- main job
 # The whole channel at the typical corner, with a plot of field and OUT.
 channel: netlists
+	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	signoff sim signoff/tooth_afe.toml channel --corner tt
 	tclsh scripts/plot_channel.tcl build/signoff/tooth_afe.sim.channel/spec/channel/tt doc/channel_tt.png
 

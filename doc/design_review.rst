@@ -147,3 +147,158 @@ below with their outcome.
        datasheet states it.
      - Row ``powerup_edges``: the supplies and the bridge ramp together,
        and SETTLE rises 100 us after them.
+
+3. Findings on the first cut
+============================
+
+The first transistor cut was read as netlists and run at fast_hot. Four
+findings changed the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At fast_hot the reset switches' drain junctions (about 10 pS to a
+       well at VCM) outweigh the bias elements (about 1 pS), so the servo's
+       DC gain from vint to sumb falls toward 1/500 and vint rests up to
+       0.5 V from VCM with no bridge offset. While a 25 mV offset is held,
+       the elements' own currents shift vamp's baseline by about 0.1 V.
+       Wells on inner nodes of the old elements would each sink about
+       0.1 pA to the substrate.
+     - Serious
+     - Every diffusion on suma or sumb belongs to a 5 V PMOS whose well is
+       driven by guard_buf, a buffer of the two nodes' mean, and every
+       n-well off VDD has its ps2nw diode. Each bias element is one 5 V
+       PMOS with gate and well on the guard. The comparator's thresholds
+       ride on vfilt, so a slow baseline shift no longer moves the trip
+       point.
+     - Rows ``rest_1mv`` and ``rest_3mv`` (vint within 0.1 V of VCM at
+       the true operating point, 16 seeds, fast_hot), the trip and
+       trip_offset rows, and the summing-node design note.
+   * - F2
+     - ota_integ was a two-stage Miller OTA where the specification names
+       a single stage.
+     - Serious
+     - A single-stage current-mirror OTA. A 90 kOhm res_high_po in series
+       with C_int turns its right-half-plane zero at gm over C_int into a
+       left-half-plane one near 30 kHz.
+     - Rows ``integ_pm``, ``settle_pm_1mv`` and ``settle_pm_3mv``.
+   * - F3
+     - C3 was 0.4 pF in the 3 mV range, so C3/C1 was 0.06.
+     - Moderate
+     - C3a is three units and a 4.08 um square (0.05 of C1a), C3b six
+       units and a 5.615 um square. The two squares make one unit at every
+       capacitor corner, so both summing nodes keep equal totals. The
+       divider follows at 1/21.0 and 1/62.7.
+     - Rows ``cm_gain_1mv`` and ``cm_gain_3mv``.
+   * - F4
+     - The servo divider's low leg returned into the ladder's VCM tap
+       (112 kOhm), so VCM and both thresholds moved with vint.
+     - Serious
+     - vcm_buf, a two-stage follower of the ladder's tap, carries every DC
+       load of VCM. The ladder drives gates only.
+     - trip_offset prints vfilt minus VCM under the triangle and vamp
+       minus vfilt at each trip, and its rows.
+
+4. Review of the guarded summing-node plan
+==========================================
+
+The plan for F1 to F4 was given, with the requirements only, to a reviewer
+who had no part in it. The reviewer worked cases by hand and with small
+ngspice runs on the kit's models. The findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The planned differential-difference comparator (vamp and vfilt on
+       one pair, VTH and VCM on another) carries 200 mV on each pair at the
+       trip point, where a 1 % mismatch of tail or load current moves the
+       trip by about 3 %. With the headroom of slow_cold the budget grows
+       from 15 % to about 35 %.
+     - Serious
+     - threshold_ref makes the thresholds explicitly: a follower of vfilt
+       drives a res_high_po string that carries REF_CM over nine units, so
+       each threshold sits two units (200 mV) from vfilt by resistor
+       ratios alone. The comparator compares vamp with a tap as before.
+     - Trip rows under 16 seeds, trip_offset rows.
+   * - N2
+     - A reset switch of eight 1 um fingers puts a junction 19 times the
+       element's on the node, so the guard's offset moves the node by
+       about five times itself and vint's rest reaches 131 mV sigma in the
+       3 mV range.
+     - Serious
+     - One guard follows the mean of suma and sumb, so its offset reaches
+       both nodes alike and cancels in their difference. The reset switch
+       has four 1 um fingers, the one-shot grows to 0.3 to 0.5 ms, and the
+       element is a 5 V PMOS of L 1.5 um (0.57 pS at fast_hot, twice the
+       node's junctions).
+       Every junction on a node is counted in the design note.
+     - Rows ``rest_1mv`` and ``rest_3mv``.
+   * - N3
+     - A RANGE change under SETTLE with 25 mV stored needs 0.99 V of vint
+       unless the reset fires again.
+     - Serious
+     - None needed: the reset fires on either RANGE edge since the first
+       cut (case S2).
+     - Rows ``range_change_up`` and ``range_change_down``.
+   * - N4
+     - A trip level read on a 4 uV/us triangle already holds the slope
+       times the channel's lag, so the delay row would report 0.43 of the
+       delay.
+     - Moderate
+     - The channel bench runs two triangles of equal amplitude over
+       frequency whose slopes differ by four, and edges.tcl takes the lag
+       out of the levels before it times the tooth edges.
+     - Channel delay rows; tests ``known-7`` and ``bad-8`` of
+       edges.test.
+   * - N5
+     - A triangle that starts at zero leaves vfilt with a mean offset of
+       A T / (8 tau), 2.7 % of the falling trip; the comparator and
+       amplifier lag add about 3.6 %.
+     - Minor
+     - The triangles start from their negative peak and the trip is read
+       on the last of four periods. The lag stays in the trip benches'
+       reading and in the budget.
+     - Trip rows.
+   * - N6
+     - The trip benches' duty-cycled lead-in dominates CI time.
+     - Moderate
+     - Not taken in this change. The lead-in keeps the servo's held-offset
+       drift in the reading, and CI time has its own pending item.
+     - ``ci_time`` in ``signoff/pending``.
+   * - N7
+     - A series resistor with C_int adds a pole at the integrator's input
+       and costs integ_pm.
+     - Minor
+     - A 4.2 pF load on the OTA's output keeps its loop below the mirror
+       poles, and the resistor (90 kOhm) is in the integ_loop fixture.
+     - Rows ``integ_pm``, ``settle_pm_1mv`` and ``settle_pm_3mv``.
+   * - N8
+     - The reset switch's on-resistance at slow_cold was taken from a
+       single finger, and vcm_buf sees both 21 pF nodes during a reset.
+     - Minor
+     - The switch is four 1 um fingers (1.4 to 1.9 MOhm at slow_cold) and
+       the one-shot covers eight time constants. vcm_buf holds at least
+       71 degrees with both nodes on switches of 20 kOhm to 4 MOhm.
+     - Row ``powerup_edges`` and the range-change rows.
+   * - N9
+     - Printing the ladder's VCM tap proves nothing, because it drives
+       gates only in either design.
+     - Minor
+     - trip_offset prints vfilt minus VCM under the triangle and vamp
+       minus vfilt at each trip.
+     - Figures ``*_filt_*``, ``*_above_*`` and ``*_below_*`` of
+       trip_offset.

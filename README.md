@@ -6,10 +6,13 @@ capacitively coupled amplifier, and a continuous-time comparator with
 hysteresis gives one rising edge on OUT for every passing tooth. The trip
 point is 1.0 mV or 3.0 mV at the sensor, selected by the RANGE pin, and is
 to hold over a static bridge offset of up to 25 mV without trim or an
-external capacitor. The offset is removed by a DC servo whose integrator resistor is a
-1 MOhm res_high_po switched for 500 ns once per 50 Hz clock period, an
-effective 40 GOhm. Every block is drawn in transistors and simulated in
-ngspice 45.
+external capacitor. The offset is removed by a DC servo whose integrator
+resistor is a 1 MOhm res_high_po switched for 500 ns once per 50 Hz clock
+period, an effective 40 GOhm. The amplifier's summing nodes carry only 5 V
+PMOS diffusions in wells held at the nodes' own mean, and the comparator's
+thresholds ride on the servo's filtered baseline, so neither junction
+leakage at 85 C nor a held offset moves the trip point. Every block is
+drawn in transistors and simulated in ngspice 45.
 
 ## 1. Block diagram
 
@@ -17,16 +20,17 @@ The amplifier gain is C1/C2 (200 or 67), and the servo returns its correction
 through C3 to the amplifier's non-inverting node.
 
 ```
- VIN ── C1a, C1b (RANGE) ──┐ suma ── R_A ── VCM
- vamp ───── C2 ────────────┴─(-)
-                              ota_main ── vamp ──┬── comparator ── OUT
- VR ──── C1' ──────────────┬─(+)                 │   (VTH_HI / VTH_LO mux)
- vint ── C3a, C3b (RANGE) ─┘ sumb ── R_B ── divider of vint and VCM
-  ▲                                               ▼
+ VIN ── C1a, C1b (RANGE) ──┐ suma ── R_A, reset ── vcm      guard_buf: wells of
+ vamp ───── C2 ────────────┴─(-)                             suma and sumb at
+                              ota_main ── vamp ──┬── comparator ── OUT   their mean
+ VR ──── C1' ──────────────┬─(+)                 │   (mux of vth_hi / vth_lo)
+ vint ── C3a, C3b (RANGE) ─┘ sumb ── R_B ── tap  │        ▲
+  ▲                             (divider of vint │   threshold_ref: vfilt +- 200 mV
+  │                              and vcm)        ▼        │
   └─ ota_integ ◄─ sumi ◄─ S2 ◄─ S1 ◄─ 1 MOhm ◄─ vfilt ◄─ aa_filter (5 Hz)
-     C_int 100 pF          S3 holds the T-switch middle at VCM
- CLK ── pulse_gen (500 ns per rising edge, TRIM1..0, SETTLE reset one-shot)
- REF ── ref_ladder (VTH_HI 1.1 V, VCM 0.9 V, VTH_LO 0.7 V)   bias_gen ── all
+     C_int 100 pF + 90 kOhm   S3 holds the T-switch middle at vcm
+ CLK ── pulse_gen (500 ns per rising edge, TRIM1..0, reset one-shot)
+ REF ── ref_ladder (taps 1.1, 0.9, 0.7 V) ── vcm_buf ── vcm      bias_gen ── all
 ```
 
 ## 2. Results
@@ -115,53 +119,61 @@ The top cell is `tooth_afe`. Its pins are listed in the following table.
 ## 4. Operation
 
 OUT rises when V_R minus V_in rises through the positive trip point and falls
-when it falls through the negative one. The trip points are set by the
-ladder thresholds (VCM plus and minus 200 mV) over the gain, so they are a
-ratio of resistors and capacitors.
+when it falls through the negative one. The comparator compares vamp with
+vfilt plus or minus 200 mV, where vfilt is the servo's 5 Hz filtered
+baseline and 200 mV is two ninths of the ladder's VCM tap, so the trip
+points are a ratio of resistors and capacitors and follow any slow drift
+of vamp's baseline. For a tooth at frequency f the threshold is raised by
+1/|H| with H = jf/f_c / (1 + jf/f_c) and f_c near 5 Hz, under 1 % above
+35 Hz.
 
-SETTLE must be asserted only after VDD, REF, VIN and VR are steady. Its
-rising edge fires a reset of a few microseconds that returns both amplifier
-inputs and the driven plates of C2 and C3 to VCM, which stores the bridge
-offset on C1. While SETTLE is 1 the servo resistor is held closed and the
-filter is bypassed, so the servo settles in well under a millisecond. RANGE
-may change only while SETTLE is 1. Each RANGE edge fires the reset again.
+SETTLE must be asserted only after VDD, REF, VIN and VR are steady, and held
+for at least 1 ms. Its rising edge fires a reset of 0.3 to 0.5 ms that
+returns both amplifier inputs and the driven plates of C2 and C3 to VCM,
+which stores the bridge offset on C1. While SETTLE is 1 the servo resistor
+is held closed and the filter is bypassed, so the servo settles in well
+under a millisecond after the reset. RANGE may change only while SETTLE is
+1, and each RANGE edge fires the reset again.
 
 The servo samples vamp once per clock period through a 5 Hz filter, so a
 tooth rate near a multiple of 50 Hz leaves a small residual alias. The
 filter attenuates a 1 kHz tooth about 200 times before the resistor samples
-it.
+it. Tooth rates below about 200 Hz are outside the channel's band.
+
+An offset that arrives while running is first taken up by vint (0.5 V for
+25 mV) and then moves onto C1 through the bias elements over tens of
+seconds at 85 C and far longer cold. While it moves, vamp's baseline sits
+up to about 0.15 V off VCM at fast_hot, which the thresholds follow.
 
 ## 5. Commands
 
 The whole channel at the typical corner, with a plot of the tooth signal and
-OUT in `doc/channel_tt.png`:
+OUT in `doc/channel_tt.png` (it installs gnuplot where it is missing):
 
     make channel
 
-The tests, which `.ci/run` calls on every landing (2144 s on 8 cores for the
-run of commit 3741898 above, against an aim of 30 minutes): the tcltest suite of the
-project's scripts, then `signoff run` on every configuration in `signoff/`,
-then the list of open items in `signoff/pending`:
+The tests, which `.ci/run` calls on every landing before it runs
+`make channel` once: the tcltest suite of the project's scripts, then
+`signoff run` on every configuration in `signoff/`, then the list of open
+items in `signoff/pending`. The time of the last clean-clone run is given
+with the results above.
 
     make test
 
 ## 6. Open items
 
 The unmet rows and the parts not built yet are listed in `signoff/pending`,
-each with its figure and reason, and `make test` prints the list. In short,
-the trip rows miss at fast_hot, where the reset switch's drain junction
-draws tens of femtoamperes into the amplifier's summing node, the
-small-signal benches find no operating point at slow_cold, and the model,
-the drawn servo_core and the planted faults come later. The design notes in
-`doc/notes/` keep each failure met so far with its cause and fix, and
-`doc/design_review.rst` keeps the review's findings with the rows that
+each with its figure and reason, and `make test` prints the list. The
+model, the drawn servo_core and the planted faults come later. The design
+notes in `doc/notes/` keep each failure met so far with its cause and fix,
+and `doc/design_review.rst` keeps the reviews' findings with the rows that
 cover them.
 
 ## 7. Tools
 
 The project needs the sign-off command `signoff`, ngspice 45, xschem, the
 sky130A PDK under `$PDK_ROOT`, Tcl 8.6 with tcltest, GNU make and, for the
-plot only, gnuplot. `signoff` is the project's sign-off: only SIGNOFF PASS,
+plot only, gnuplot (Debian's gnuplot-nox). `signoff` is the project's sign-off: only SIGNOFF PASS,
 its last line, is signed off. SIGNOFF OPEN means that every failing item is
 listed in `signoff/pending` with its reason.
 

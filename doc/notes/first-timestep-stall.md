@@ -18,3 +18,8 @@ show that neither moves the femtoampere figures.
 
 The known answers come from `signoff sim signoff/tooth_afe.toml dcr_known
 leak_known` at tt, slow_cold and fast_hot.
+
+The guarded bias elements have no inner nodes, and rshunt was taken out
+with them. Its 1e-18 S to ground draws about 1e-18 A from a summing node at
+0.9 V, more than an element carries at tt with 1 mV across it (about
+4e-19 A).
