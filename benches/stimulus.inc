@@ -38,6 +38,11 @@ cout      out 0 50f
 
 xdut vdd 0 vin vr ref clk range trim1 trim0 settle out tooth_afe
 
+* The reset one-shot's hold node rests at 0 V, drained by 15 nA. Newton
+* fails on that weak node at slow_cold under some mismatch seeds, so the
+* operating point holds it at its own DC value.
+.ic v(xdut.xservo.xpulse.hold)=0
+
 * OUT low at the operating point. The comparator's own nodes must agree,
 * or Newton lands in the other state.
 .nodeset v(out)=0 v(xdut.xcmp.amp)=0.4 v(xdut.xcmp.drive)=1.8

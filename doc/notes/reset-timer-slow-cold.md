@@ -27,3 +27,25 @@ The failures come from `signoff sim signoff/tooth_afe.toml op channel
 range_change dcr leak --corner slow_cold`, the trials from the same dcr
 bench on a scratch copy of the tree, and the widths from a scratch deck of
 pulse_gen and bias_gen with SETTLE and RANGE edges at the three corners.
+
+Under mismatch the clean-clone sign-off run then lost the trip bench's
+operating point at slow_cold in 12 of its 48 runs, and ngspice's transient
+start left the reset active and vamp at a rail. The hold node rests at
+0 V, drained by 15 nA against pull-ups of microamperes, and Newton fails
+on it: with the same sample, the operating point converged with a 125 nA
+drain on the node, or with the kick's PMOS on a dummy node, and pulse_gen
+alone converged with the 15 nA drain. The transient benches therefore
+hold the node at its own DC value during the operating point (`.ic`),
+which converges by gmin stepping for that sample.
+
+Another seed (14) still failed Newton with every node of the reset timer
+held, and passed with the first cut's pulse_gen, so the whole channel's
+Newton at slow_cold is marginal and tips with small changes. The failing
+runs ended inside the reset because ngspice's transient start ran only
+10 us. The configuration now gives that start 2 ms (`optran`), longer than
+the reset and the SETTLE servo's settling, and for seed 14 it ends with
+vamp on sumi, RST low and the summing nodes on VCM, the state that the aid
+gives by Newton.
+
+The trials come from copies of those runs' decks (trip, slow_cold, seeds 2
+and 14) with pulse_gen's netlist or the options edited.
