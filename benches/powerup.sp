@@ -2,8 +2,8 @@
 * ============================================================================
 * VDD, REF and the bridge rise together from 0 V. SETTLE is asserted only
 * once they are steady, as the datasheet requires, and its rising edge fires
-* the reset, which lasts up to 0.35 ms. The 1 mV range then runs as in the
-* channel bench.
+* the reset, which lasts up to about 0.5 ms. The 1 mV range then runs as in
+* the channel bench.
 
 .include stimulus.inc
 .include aid.inc

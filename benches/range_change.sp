@@ -2,9 +2,9 @@
 * ============================================================================
 * A 25 mV offset steps in after the operating point and is taken up by vint.
 * RANGE then changes while SETTLE is still asserted, which fires the reset
-* (up to 0.35 ms), and the channel must give its 20 edges in the new range.
-* Up is 1 mV to 3 mV range with V_in above V_R, down the reverse with V_in
-* below V_R.
+* (up to about 0.5 ms), and the channel must give its 20 edges in the new
+* range. Up is 1 mV to 3 mV range with V_in above V_R, down the reverse with
+* V_in below V_R.
 
 .include stimulus.inc
 .include aid.inc
