@@ -90,7 +90,7 @@ gives at the start of the triangle:
 | 3 mV range, V_R 25 mV high | +12.8 mV | +20.2 mV | -66 mV | +200.5, -200.0 mV |
 
 The baseline drift is up to 135 mV, and the thresholds follow it within
-6 mV, so the trip points hold within 2.2 % of nominal in all four cases.
+6 mV, so the trip points hold within 2.7 % of nominal in all four cases.
 The drift is larger for one sign because the element conducts more with
 its source on the far end.
 
