@@ -6,6 +6,4 @@
 let signal = v(vr) - v(vin)
 let level  = v(out)/v(vdd)
 wrdata {$stem}.txt signal level
-let slowend = tslow + 8.1m
-let fastend = tfast + 4.1m
-echo "$&tslow $&slowend $&tfast $&fastend $&tsine $&tstop" > {$stem}.win
+echo "$&tslow $&tslowend $&tfast $&tfastend $&tsine $&tstop" > {$stem}.win

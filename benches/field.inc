@@ -17,14 +17,18 @@
 .param tfast     = 10m
 .param tsine     = 15.25m
 .param tstop     = 35.5m
+.param tslowend  = {tslow + 8.1m}
+.param tfastend  = {tfast + 4.1m}
 .csparam tslow = {tslow}
+.csparam tslowend = {tslowend}
 .csparam tfast = {tfast}
+.csparam tfastend = {tfastend}
 .csparam tsine = {tsine}
 .csparam tstop = {tstop}
 
 vramp     bfield sine pwl(0 0 {tslow} 0 {tslow + 50u} {-slow}
 +   {tslow + 2.05m} {slow} {tslow + 4.05m} {-slow} {tslow + 6.05m} {slow} {tslow + 8.05m} {-slow}
-+   {tslow + 8.1m} 0 {tfast} 0 {tfast + 50u} {-fast}
++   {tslowend} 0 {tfast} 0 {tfast + 50u} {-fast}
 +   {tfast + 1.05m} {fast} {tfast + 2.05m} {-fast} {tfast + 3.05m} {fast} {tfast + 4.05m} {-fast}
-+   {tfast + 4.1m} 0)
++   {tfastend} 0)
 vsine     sine 0 sin(0 {-tooth} 1k {tsine})

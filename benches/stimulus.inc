@@ -38,9 +38,9 @@ cout      out 0 50f
 
 xdut vdd 0 vin vr ref clk range trim1 trim0 settle out tooth_afe
 
-* The reset one-shot's hold node rests at 0 V, drained by 15 nA. Newton
-* fails on that weak node at slow_cold under some mismatch seeds, so the
-* operating point holds it at its own DC value.
+* The reset one-shot's hold node rests at 0 V, drained by 15 nA. Holding
+* it there during the operating point lets Newton converge at slow_cold
+* for some mismatch seeds where it otherwise fails, though not for all.
 .ic v(xdut.xservo.xpulse.hold)=0
 
 * OUT low at the operating point. The comparator's own nodes must agree,
