@@ -5,9 +5,9 @@ CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists channel test unit signoff clean
+.PHONY: all netlists sources channel test unit signoff clean
 
-all: netlists
+all: netlists sources
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLIST)
@@ -22,6 +22,14 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | build
 
 build/xschem:
 	mkdir -p $@
+
+# ---------------------------------------------------------------- bench sources
+# The clock and tick PWL sources are committed; this remakes them after a
+# change to their script, and tests/clock.test checks that they agree.
+sources: benches/clock.inc
+
+benches/clock.inc benches/tick.inc &: scripts/clock.tcl
+	tclsh scripts/clock.tcl
 
 # ---------------------------------------------------------------- main job
 # The whole channel at the typical corner, with a plot of field and OUT.

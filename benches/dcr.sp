@@ -8,7 +8,7 @@ ecommon   vcm_copy 0 vcm 0 1
 vfilter   vfilt_src vcm_copy pwl(0 0 0.5m 0 0.51m 25m {tfirst + window + 5m} 25m
 +                                {tfirst + window + 6m} -25m)
 vsettle   settle_src 0 pwl(0 {vdd} 0.3m {vdd} {0.3m + 10n} 0)
-vclock    clk_src 0 pulse(0 {vdd} {tclock} 10n 10n 10m 20m)
+.include clock.inc
 
 .control
 tran 1m $&tstop 0 1m

@@ -6,7 +6,7 @@
 * The filter output sits at VCM, so only leakage and injection remain.
 ecommon   vfilt_src 0 vcm 0 1
 vsettle   settle_src 0 pwl(0 {vdd} 0.3m {vdd} {0.3m + 10n} 0)
-vclock    clk_src 0 pulse(0 {vdd} {tclock} 10n 10n 10m 20m)
+.include clock.inc
 
 .control
 tran 1m $&tstop 0 1m

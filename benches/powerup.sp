@@ -14,7 +14,7 @@
 .include field.inc
 
 vsettle   settle_src 0 pwl(0 0 200u 0 {200u + 10n} {vdd} 1.2m {vdd} {1.2m + 10n} 0)
-vclock    clk_src 0 pulse(0 {vdd} 1m 10n 10n 10m 20m)
+.include clock.inc
 vrange    range_src 0 0
 voffset   offset 0 0
 

@@ -17,7 +17,7 @@
 .include field.inc
 
 vsettle   settle_src 0 pwl(0 {vdd} 1.2m {vdd} {1.2m + 10n} 0)
-vclock    clk_src 0 pulse(0 {vdd} 1m 10n 10n 10m 20m)
+.include clock.inc
 vrange    range_src 0 pwl(0 {before*vdd} 0.2m {before*vdd} {0.2m + 10n} {after*vdd})
 voffset   offset 0 pwl(0 0 20u 0 21u {25m*direction})
 

@@ -6,7 +6,7 @@
 .include aid.inc
 
 vsettle   settle_src 0 pwl(0 {vdd} 0.3m {vdd} {0.3m + 10n} 0)
-vclock    clk_src 0 pulse(0 {vdd} 1m 10n 10n 10m 20m)
+.include clock.inc
 vrange    range_src 0 0
 vfield    bfield 0 0
 voffset   offset 0 0
