@@ -41,6 +41,10 @@ xdut vdd 0 vin vr ref clk range trim1 trim0 settle out tooth_afe
 * The reset one-shot's hold node rests at 0 V, drained by 15 nA. Holding
 * it there during the operating point lets Newton converge at slow_cold
 * for some mismatch seeds where it otherwise fails, though not for all.
+* Those start from ngspice's transient start of 2 ms (the configuration's
+* optran), with SETTLE high and the clock low throughout, so it ends in the
+* settled SETTLE state that the operating point stands for: the one-shot
+* (0.5 ms at most) has run out and the SETTLE servo has settled.
 .ic v(xdut.xservo.xpulse.hold)=0
 
 * OUT low at the operating point. The comparator's own nodes must agree,

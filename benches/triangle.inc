@@ -11,8 +11,4 @@ vfield    bfield 0 pwl(0 0 {ttriangle} 0 {ttriangle + 50u} {-amplitude}
 +   {ttriangle + 5.05m} {amplitude} {ttriangle + 6.05m} {-amplitude}
 +   {ttriangle + 7.05m} {amplitude} {ttriangle + 8.05m} {-amplitude}
 +   {ttriangle + 8.1m} 0)
-* Time points every 5 us across the triangle. With the 1 ms steps of the
-* settling part the comparator's edge can land inside one step, and is then
-* read up to a whole step late.
-vtick     tick 0 pulse(0 1 {ttriangle} 1u 1u 8u 20u 410)
-rtick     tick 0 1meg
+.include tick.inc

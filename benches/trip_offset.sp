@@ -12,7 +12,7 @@
 
 * ---------------------------------------------------------------- sequence
 .param rangebit  = 0
-.param periods   = {105 + 160*rangebit}
+.param periods   = 20
 .param amplitude = {0.32 + 0.64*rangebit}
 .param polarity  = 1
 .param tsettle   = 0.3m
@@ -22,9 +22,10 @@
 .param tstop     = {tlast + 18.5m}
 .csparam ttriangle = {ttriangle}
 .csparam tstop     = {tstop}
+.csparam periods   = {periods}
 
 vsettle   settle_src 0 pwl(0 {vdd} {tsettle} {vdd} {tsettle + 10n} 0)
-vclock    clk_src 0 pulse(0 {vdd} {tclock} 10n 10n 10m 20m)
+.include clock.inc
 vrange    range_src 0 {rangebit*vdd}
 .include triangle.inc
 
@@ -38,13 +39,8 @@ foreach rangebit 0 1
     alterparam polarity = $polarity
     reset
     tran 1m $&tstop 0 1m
-    let signal = v(vr) - v(vin)
-    let level  = v(out)/v(vdd)
+    .include tripread.ctl
     meas tran baseline find signal at=$&ttriangle
-    meas tran tup   when level=0.5 rise=last td=$&ttriangle
-    meas tran tdown when level=0.5 fall=1 td=$&tup
-    meas tran vup   find signal at=tup
-    meas tran vdown find signal at=tdown
     meas tran filtered find v(xdut.vfilt) at=$&ttriangle
     meas tran common   find v(xdut.vcm) at=$&ttriangle
     meas tran nodea    find v(xdut.xamp.suma) at=$&ttriangle

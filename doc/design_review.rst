@@ -302,3 +302,157 @@ ngspice runs on the kit's models. The findings and their fixes follow.
        minus vfilt at each trip.
      - Figures ``*_filt_*``, ``*_above_*`` and ``*_below_*`` of
        trip_offset.
+
+5. Findings on corners, the main command and CI time
+====================================================
+
+Three findings on the work after the guarded summing nodes concern rows
+that were not measured at every corner, the README's main command, and the
+time that CI takes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F5
+     - The small-signal fixture found no operating point at slow_cold, so
+       the phase margins, noise and common-mode gain were not measured
+       there.
+     - Serious
+     - The reset timer's discharge stack was rebuilt from devices whose
+       model is smooth at -40 C, and every n-well off VDD has its ps2nw
+       diode. Every small-signal row prints a figure at every corner.
+     - The small-signal rows at slow_cold in CI; the design note on the
+       reset timer at slow_cold.
+   * - F6
+     - ``make channel`` needed gnuplot, which nothing installed.
+     - Serious
+     - ``make channel`` installs gnuplot-nox where it is missing, and
+       ``.ci/run`` runs ``make channel`` once after the tests.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - F7
+     - ``.ci/run`` took 2144 to 2846 s on 8 cores against 30 minutes. The
+       48 trip samples of 105 and 265 clock periods and four sequential
+       trip_offset runs of the same length were most of it.
+     - Serious
+     - Counting time points per clock period showed lost servo pulses
+       (L0 below), and the lead-in was cut to 20 periods under the plan
+       of section 6. Forced points cover only the triangle period that is
+       read, and the benches are listed longest first.
+     - The CI time recorded in the README; rows ``lead_pos_1mv``,
+       ``lead_neg_1mv``, ``lead_pos_3mv``, ``lead_neg_3mv``; the design
+       note on lost servo pulses.
+
+6. Review of the lead-in plan
+=============================
+
+The plan for F7 was given, with the requirements only, to a reviewer who
+had no part in it and who worked cases on paper. Its starting finding L0
+and the reviewer's findings L1 to L9 follow with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L0
+     - The benches' PULSE clock at a 1 ms maximum step left out the
+       breakpoint at the end of some rising edges. The step then ran over
+       the edge and the whole servo pulse, so 2 of 10 periods in the dcr
+       bench and 3 of 12 in a trip run moved no charge, and R_eff read up
+       to a third high.
+     - Serious
+     - Every clocked bench includes a PWL clock with a point at each
+       corner of 400 periods, written by scripts/clock.tcl. The trip
+       benches measure the last of their servo pulses on the switch drive,
+       so a pulse lost again voids the run.
+     - dcr rows; tests ``clock-*`` of clock.test; the measure
+       ``lastpulse`` in every trip run.
+   * - L1
+     - With 20 periods the 3 mV range covers only 18 % of its settling. At
+       the leakage limit (0.25 pA into sumi) the settled baseline is 12 to
+       16 mV, and the plan's sensitivity of 0.09 to 0.18 % per mV would
+       leave up to 2.3 % of trip hidden. One nominal fast_hot comparison
+       is the case where the baseline is smallest.
+     - Serious
+     - The sensitivity was read again: trip_offset holds vfilt 54 to
+       132 mV from VCM at fast_hot and its trip points stay within 2.5 %
+       of the plain ones, so a baseline offset moves the trip by at most
+       about 0.02 % per mV. 0.09 to 0.18 % per mV was the reading's own
+       scatter (L4). At the leakage limit and the longest servo time
+       constant the 20-period reading leaves under 0.5 %. The comparison
+       runs at slow_cold as well as fast_hot, in both ranges.
+     - Rows ``lead_*``; trip_offset's ``*_filt_*`` figures.
+   * - L2
+     - trip_offset holds 25 mV, so its baseline walks further than the
+       plain trip's. A RANGE step between the two readings of a run would
+       be another slow step.
+     - Moderate
+     - trip_offset prints vfilt minus VCM at the triangle's start, and
+       its trip rows hold with the baseline up to 132 mV away (L1). Each
+       range starts from its own operating point (``reset``), not from a
+       RANGE step. The SETTLE loop has its own rows.
+     - trip_offset rows and figures; rows ``settle_pm_1mv`` and
+       ``settle_pm_3mv``.
+   * - L3
+     - The evidence for 20 periods might have been taken with the clock
+       that lost pulses.
+     - Serious
+     - It was not: those runs already used the PWL clock. They were
+       repeated with it at fast_hot on two seeds for both ranges, and
+       20 against 100 (1 mV) and 300 (3 mV) periods moved the trip points
+       by 0.09 to 0.97 %.
+     - The design note on the trip lead-in.
+   * - L4
+     - A reading on a 5 us grid may carry up to 2 % of the trip, so a 1 %
+       limit on the difference of two readings is flaky.
+     - Serious
+     - Moving every forced point by 2.5 us moved single readings by 0 to
+       0.35 %, and a 0.25 us grid around both crossings moved by 0 to
+       0.6 % when its points were moved by 0.1 us. The scatter therefore
+       comes from the step control on the slow nodes (reltol of
+       1e-3 is 0.9 mV at vamp against the 200 mV threshold), not from the
+       grid. The lead rows allow 2 %, twice the scatter of a difference.
+     - Rows ``lead_*``; the design note on the trip lead-in.
+   * - L5
+     - The forced points came from a PULSE source like the clock.
+     - Moderate
+     - They are an explicit PWL from the same script, a corner every
+       5 us over the period read.
+     - Test ``clock-ticks-1``.
+   * - L6
+     - The first triangle periods may leave vfilt off its steady ripple.
+     - Moderate
+     - With points forced over periods 3 and 4, their readings agreed
+       exactly in most of twelve runs (both ranges, two fast_hot seeds)
+       and within 0.9 % in all, the scatter of L4.
+     - The design note on the trip lead-in.
+   * - L7
+     - A fixed-length clock gives a long bench no edges past its end, and
+       the fix needs the edge's two corners to stay separate breakpoints.
+     - Moderate
+     - 400 periods (8 s) against 6.3 s for the longest run, and the pulse
+       count of L0 fails a run whose clock ended. Every edge kept its
+       corners in the dcr, trip and trip_lead runs.
+     - Measure ``lastpulse``.
+   * - L8
+     - Clock levels fixed at 1.8 V would overdrive or underdrive the input
+       at the other supplies.
+     - Minor
+     - None needed: the PWL levels are ``{vdd}`` and the 200 Ohm source
+       and 50 fF pin stay.
+     - The clock test.
+   * - L9
+     - One serial lead bench would be the critical path of CI.
+     - Minor
+     - One bench for each range, each run per corner, listed first.
+     - The CI time recorded in the README.

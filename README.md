@@ -166,7 +166,9 @@ with the results above.
 
 The unmet rows and the parts not built yet are listed in `signoff/pending`,
 each with its figure and reason, and `make test` prints the list. The
-model, the drawn servo_core and the planted faults come later. The design
+model, the drawn servo_core, the layout fault and the model's circuit fault
+come later. One planted circuit fault (`tests/faults/`, S2's n-well on VSS)
+must fail the mean-leakage row at every corner. The design
 notes in `doc/notes/` keep each failure met so far with its cause and fix,
 and `doc/design_review.rst` keeps the reviews' findings with the rows that
 cover them.
@@ -187,8 +189,8 @@ The following table gives the layout of the repository.
 |---|---|
 | `xschem/` | leaf schematics, one block a file, with the reason for each size beside the device |
 | `spice/` | the levels above the leaves: `ccia` (amplifier and servo input network) and `tooth_afe` |
-| `benches/` | ngspice decks and their shared fixtures |
-| `scripts/` | Tcl measurement and report scripts |
-| `tests/` | tcltest files, `tests/cases/` for inputs written here |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice decks and their shared fixtures; `clock.inc` and `tick.inc` are written by `scripts/clock.tcl` |
+| `scripts/` | Tcl measurement, report and source-generating scripts |
+| `tests/` | tcltest files, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
+| `signoff/` | sign-off configuration, the locked limits and the pending list; `signoff/crossed/` holds the crossed corners, run by hand |
 | `doc/` | design review, design notes, plots |
