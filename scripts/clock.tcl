@@ -36,6 +36,15 @@ proc servoclock::format_time {time} {
     return [format %.10g $time]
 }
 
+# PWL pairs, four to a continuation line
+proc servoclock::continued {pairs} {
+    set lines {}
+    for {set index 0} {$index < [llength $pairs]} {incr index 4} {
+        lappend lines "+   [join [lrange $pairs $index [expr {$index + 3}]] {  }]"
+    }
+    return $lines
+}
+
 proc servoclock::deck {} {
     set lines [list \
         "* ============================================================================" \
@@ -47,22 +56,15 @@ proc servoclock::deck {} {
         "* the breakpoint at the end of some rising edges, and the step then ran over" \
         "* the edge and the whole servo pulse." \
         "vclock    clk_src 0 pwl(" ]
-    set row {}
+    set pairs {}
     foreach point [points] {
         lassign $point time level
         if {$level eq "vdd"} {
             set level "{vdd}"
         }
-        lappend row "[format_time $time] $level"
-        if {[llength $row] == 4} {
-            lappend lines "+   [join $row {  }]"
-            set row {}
-        }
+        lappend pairs "[format_time $time] $level"
     }
-    if {[llength $row] > 0} {
-        lappend lines "+   [join $row {  }]"
-    }
-    lappend lines "+   )"
+    lappend lines {*}[continued $pairs] "+   )"
     return [join $lines \n]\n
 }
 
@@ -94,19 +96,12 @@ proc servoclock::tick_deck {} {
         "* With the 1 ms steps of the settling part the comparator's edge can" \
         "* land inside one step, and is then read up to a whole step late." \
         "vtick     tick 0 pwl(0 0" ]
-    set row {}
+    set pairs {}
     foreach point [tick_points] {
         lassign $point time level
-        lappend row "\{ttriangle + [format_time $time]\} $level"
-        if {[llength $row] == 4} {
-            lappend lines "+   [join $row {  }]"
-            set row {}
-        }
+        lappend pairs "\{ttriangle + [format_time $time]\} $level"
     }
-    if {[llength $row] > 0} {
-        lappend lines "+   [join $row {  }]"
-    }
-    lappend lines "+   )" "rtick     tick 0 1meg"
+    lappend lines {*}[continued $pairs] "+   )" "rtick     tick 0 1meg"
     return [join $lines \n]\n
 }
 
