@@ -343,7 +343,8 @@ time that CI takes.
      - Counting time points per clock period showed lost servo pulses
        (L0 below), and the lead-in was cut to 20 periods under the plan
        of section 6. Forced points cover only the triangle period that is
-       read, and the benches are listed longest first.
+       read, and the rows of the longest benches lead the project rows,
+       because the runs start in the order of their rows.
      - The CI time recorded in the README; rows ``lead_pos_1mv``,
        ``lead_neg_1mv``, ``lead_pos_3mv``, ``lead_neg_3mv``; the design
        note on lost servo pulses.
@@ -454,5 +455,6 @@ and the reviewer's findings L1 to L9 follow with their fixes.
    * - L9
      - One serial lead bench would be the critical path of CI.
      - Minor
-     - One bench for each range, each run per corner, listed first.
+     - One bench for each range, each run per corner, and their rows
+       first among the project rows.
      - The CI time recorded in the README.
