@@ -36,25 +36,25 @@ through C3 to the amplifier's non-inverting node.
 ## 2. Results
 
 <!-- results begin: written by scripts/results_table.tcl -->
-The table below was written from the sign-off run (signoff run signoff/tooth_afe.toml) that .ci/run made on a clean clone of commit 17ae3ae on 2026-12-21, at tt, slow_cold and fast_hot with 16 mismatch samples on the trip and rest rows; Worst is the worst figure over the corners and samples that ran. That .ci/run took 2670 s on 8 cores, against an aim of 30 minutes.
+The table below was written from the sign-off run (signoff run signoff/tooth_afe.toml) that .ci/run made on a clean clone of commit ee6b8f4 on 2026-12-21, at tt, slow_cold and fast_hot with 16 mismatch samples on the trip and rest rows; Worst is the worst figure over the corners and samples that ran. That .ci/run took 750 s on 8 cores, against an aim of 30 minutes.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| rising trip point, 1 mV range, before trim; transistors, core extracted once drawn | at least 0.75, at most 1.25 mV | 1.0587 | slow_cold sample 11 | met on the schematic |
-| falling trip point, 1 mV range, before trim; transistors, core extracted once drawn | at least -1.25, at most -0.75 mV | -1.0515 | slow_cold sample 2 | met on the schematic |
-| rising trip point, 3 mV range, before trim; transistors, core extracted once drawn | at least 2.25, at most 3.75 mV | 3.1546 | slow_cold sample 11 | met on the schematic |
-| falling trip point, 3 mV range, before trim; transistors, core extracted once drawn | at least -3.75, at most -2.25 mV | -3.1433 | slow_cold sample 2 | met on the schematic |
-| rising trip point, 1 mV range, V_in 25 mV above V_R; transistors | at least 0.75, at most 1.25 mV | 1.0264 | slow_cold | met on the schematic |
-| falling trip point, 1 mV range, V_in 25 mV above V_R; transistors | at least -1.25, at most -0.75 mV | -1.0302 | slow_cold | met on the schematic |
-| rising trip point, 1 mV range, V_in 25 mV below V_R; transistors | at least 0.75, at most 1.25 mV | 1.03 | slow_cold | met on the schematic |
-| falling trip point, 1 mV range, V_in 25 mV below V_R; transistors | at least -1.25, at most -0.75 mV | -1.0337 | slow_cold | met on the schematic |
-| rising trip point, 3 mV range, V_in 25 mV above V_R; transistors | at least 2.25, at most 3.75 mV | 3.0685 | slow_cold | met on the schematic |
-| falling trip point, 3 mV range, V_in 25 mV above V_R; transistors | at least -3.75, at most -2.25 mV | -3.0793 | slow_cold | met on the schematic |
-| rising trip point, 3 mV range, V_in 25 mV below V_R; transistors | at least 2.25, at most 3.75 mV | 3.0685 | slow_cold | met on the schematic |
-| falling trip point, 3 mV range, V_in 25 mV below V_R; transistors | at least -3.75, at most -2.25 mV | -3.0792 | slow_cold | met on the schematic |
-| effective resistance with +25 mV across it; transistors, core extracted once drawn | at least 15 GOhm | 46.099 | tt | met on the schematic |
-| effective resistance with -25 mV across it; transistors, core extracted once drawn | at least 15 GOhm | 53.755 | tt | met on the schematic |
-| magnitude of the mean current into the integrator summing node over whole clock periods, 0 V across the resistor; transistors, core extracted once drawn | at most 0.25 pA | 0.038752 | fast_hot temp=85 | met on the schematic |
+| rising trip point, 1 mV range, before trim; transistors, core extracted once drawn | at least 0.75, at most 1.25 mV | 1.0526 | slow_cold sample 11 | met on the schematic |
+| falling trip point, 1 mV range, before trim; transistors, core extracted once drawn | at least -1.25, at most -0.75 mV | -1.0542 | slow_cold sample 5 | met on the schematic |
+| rising trip point, 3 mV range, before trim; transistors, core extracted once drawn | at least 2.25, at most 3.75 mV | 3.1535 | slow_cold sample 11 | met on the schematic |
+| falling trip point, 3 mV range, before trim; transistors, core extracted once drawn | at least -3.75, at most -2.25 mV | -3.1385 | slow_cold sample 2 | met on the schematic |
+| rising trip point, 1 mV range, V_in 25 mV above V_R; transistors | at least 0.75, at most 1.25 mV | 1.0268 | slow_cold | met on the schematic |
+| falling trip point, 1 mV range, V_in 25 mV above V_R; transistors | at least -1.25, at most -0.75 mV | -1.0392 | fast_hot | met on the schematic |
+| rising trip point, 1 mV range, V_in 25 mV below V_R; transistors | at least 0.75, at most 1.25 mV | 1.0318 | slow_cold | met on the schematic |
+| falling trip point, 1 mV range, V_in 25 mV below V_R; transistors | at least -1.25, at most -0.75 mV | -1.0336 | slow_cold | met on the schematic |
+| rising trip point, 3 mV range, V_in 25 mV above V_R; transistors | at least 2.25, at most 3.75 mV | 3.0609 | slow_cold | met on the schematic |
+| falling trip point, 3 mV range, V_in 25 mV above V_R; transistors | at least -3.75, at most -2.25 mV | -3.0879 | slow_cold | met on the schematic |
+| rising trip point, 3 mV range, V_in 25 mV below V_R; transistors | at least 2.25, at most 3.75 mV | 3.0791 | slow_cold | met on the schematic |
+| falling trip point, 3 mV range, V_in 25 mV below V_R; transistors | at least -3.75, at most -2.25 mV | -3.0739 | slow_cold | met on the schematic |
+| effective resistance with +25 mV across it; transistors, core extracted once drawn | at least 15 GOhm | 45.798 | tt | met on the schematic |
+| effective resistance with -25 mV across it; transistors, core extracted once drawn | at least 15 GOhm | 40.313 | tt | met on the schematic |
+| magnitude of the mean current into the integrator summing node over whole clock periods, 0 V across the resistor; transistors, core extracted once drawn | at most 0.25 pA | 0.051937 | fast_hot temp=85 | met on the schematic |
 | servo high-pass corner, 1 mV range; model with parameters from block simulations at the same corner | at most 1.5 Hz |  |  | not measured |
 | servo high-pass corner, 3 mV range; model with parameters from block simulations at the same corner | at most 1.5 Hz |  |  | not measured |
 | servo high-pass corner below 0.6 Hz in the 1 mV range; model | at most 0.6 Hz |  |  | not measured (stretch) |
@@ -62,12 +62,12 @@ The table below was written from the sign-off run (signoff run signoff/tooth_afe
 | input-referred noise 1 Hz to 10 kHz, 3 mV range; .noise estimate with the resistor at its effective value; schematic | at most 30 uVrms | 11.72 | fast_hot | met on the schematic |
 | rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 1 mV range; transistors | at least 20, at most 20  | 20 | tt | met on the schematic |
 | rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 3 mV range; transistors | at least 20, at most 20  | 20 | tt | met on the schematic |
-| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 1 mV range; transistors | at most 20 us | 5.997 | tt | met on the schematic |
-| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 3 mV range; transistors | at most 20 us | 6.671 | tt | met on the schematic |
+| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 1 mV range; transistors | at most 20 us | 6.367 | tt | met on the schematic |
+| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 3 mV range; transistors | at most 20 us | 6.482 | tt | met on the schematic |
 | rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 1 mV range; transistors, core extracted once drawn | at least 20, at most 20  | 20 | tt | met on the schematic |
 | rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 3 mV range; transistors, core extracted once drawn | at least 20, at most 20  | 20 | tt | met on the schematic |
-| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 1 mV range; transistors, core extracted once drawn | at most 20 us | 7.733 | slow_cold | met on the schematic |
-| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 3 mV range; transistors, core extracted once drawn | at most 20 us | 7.537 | slow_cold | met on the schematic |
+| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 1 mV range; transistors, core extracted once drawn | at most 20 us | 8.994 | slow_cold | met on the schematic |
+| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 3 mV range; transistors, core extracted once drawn | at most 20 us | 7.483 | slow_cold | met on the schematic |
 | mean current from VDD and REF over whole clock periods, bridge excluded, taken from a transient; transistors | at most 60 uA | 42.979 | tt | met on the schematic |
 | phase margin of the amplifier loop with its real loads, 1 mV range; transistors | at least 60 deg | 88.057 | fast_hot | met on the schematic |
 | phase margin of the amplifier loop with its real loads, 3 mV range; transistors | at least 60 deg | 87.868 | fast_hot | met on the schematic |
@@ -78,27 +78,32 @@ The table below was written from the sign-off run (signoff run signoff/tooth_afe
 | bias current 100 us after a 10 ms supply ramp, as a share of its settled value; transistors | at least 0.9, at most 1.1  | 1 | tt | met on the schematic |
 | magnitude of the model's trip point error against the transistors, 1 mV range | at most 5 % |  |  | not measured |
 | magnitude of the model's trip point error against the transistors, 3 mV range | at most 5 % |  |  | not measured |
-| magnitude of the step of vamp's baseline across one servo pulse at a tooth peak, 1.5x tooth at 1 kHz, 1 mV range; transistors | at most 2 mV | 0.1182 | fast_hot | met on the schematic |
-| magnitude of the step of vamp's baseline across one servo pulse at a tooth peak, 1.5x tooth at 1 kHz, 3 mV range; transistors | at most 2 mV | 0.0906 | fast_hot | met on the schematic |
+| change of the positive trip point, 3 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | 0.61418 | fast_hot | met on the schematic |
+| change of the negative trip point, 3 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | -0.27394 | fast_hot | met on the schematic |
+| change of the positive trip point, 1 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | 0.17496 | slow_cold | met on the schematic |
+| change of the negative trip point, 1 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | 0.21195 | slow_cold | met on the schematic |
+| vint minus VCM at the true operating point with SETTLE asserted, no operating-point aid, 1 mV range; transistors | at least -0.1, at most 0.1 V | -0.025507 | fast_hot sample 5 | met on the schematic |
+| vint minus VCM at the true operating point with SETTLE asserted, no operating-point aid, 3 mV range; transistors | at least -0.1, at most 0.1 V | -0.076115 | fast_hot sample 5 | met on the schematic |
+| magnitude of the step of vamp's baseline across one servo pulse at a tooth peak, 1.5x tooth at 1 kHz, 1 mV range; transistors | at most 2 mV | 0.2038 | tt | met on the schematic |
+| magnitude of the step of vamp's baseline across one servo pulse at a tooth peak, 1.5x tooth at 1 kHz, 3 mV range; transistors | at most 2 mV | 0.0694 | fast_hot | met on the schematic |
+| rising edges for 20 periods of a 1.5x tooth after RANGE moves from the 1 mV to the 3 mV range under SETTLE with V_in 25 mV above V_R held on vint; transistors | at least 20, at most 20  | 20 | tt | met on the schematic |
+| rising edges for 20 periods of a 1.5x tooth after RANGE moves from the 3 mV to the 1 mV range under SETTLE with V_in 25 mV below V_R held on vint; transistors | at least 20, at most 20  | 20 | tt | met on the schematic |
+| rising edges for 20 periods of a 1.5x tooth after power-up from 0 V and a SETTLE pulse, 1 mV range; transistors | at least 20, at most 20  | 20 | tt | met on the schematic |
 | an ideal 40 GOhm in place of the switched resistor, read by the dcr measurement | at least 39.6, at most 40.4 GOhm | 40.001 | fast_hot | met on the schematic |
 | magnitude of the mean current into sumi with the T-switch held open, 27 C; transistors | at most 0.01 pA | 2.1426e-06 | tt | met on the schematic |
 | one bias element with +50 mV across it, junctions and gmin included; transistors | at least 600 GOhm | 2969 | fast_hot | met on the schematic |
 | one bias element with -50 mV across it, junctions and gmin included; transistors | at least 600 GOhm | 705.14 | fast_hot | met on the schematic |
-| rising edges for 20 periods of a 1.5x tooth after power-up from 0 V and a SETTLE pulse, 1 mV range; transistors | at least 20, at most 20  | 20 | tt | met on the schematic |
-| rising edges for 20 periods of a 1.5x tooth after RANGE moves from the 1 mV to the 3 mV range under SETTLE with V_in 25 mV above V_R held on vint; transistors | at least 20, at most 20  | 20 | tt | met on the schematic |
-| rising edges for 20 periods of a 1.5x tooth after RANGE moves from the 3 mV to the 1 mV range under SETTLE with V_in 25 mV below V_R held on vint; transistors | at least 20, at most 20  | 20 | tt | met on the schematic |
 | vamp minus sumi at the operating point with SETTLE asserted; transistors | at least -1, at most 1 mV | -0.00046002 | fast_hot | met on the schematic |
 | phase margin of the servo loop while SETTLE holds the resistor closed and bypasses the filter, 1 mV range; transistors | at least 60 deg | 80.423 | slow_cold | met on the schematic |
 | phase margin of the servo loop while SETTLE holds the resistor closed and bypasses the filter, 3 mV range; transistors | at least 60 deg | 87.781 | slow_cold | met on the schematic |
 | magnitude of the gain from VIN and VR moved together to vamp at 100 Hz, 1 mV range; transistors with the resistor at its effective value | at most 0.1  | 0.014571 | fast_hot | met on the schematic |
 | magnitude of the gain from VIN and VR moved together to vamp at 100 Hz, 3 mV range; transistors with the resistor at its effective value | at most 0.1  | 0.014566 | fast_hot | met on the schematic |
-| vint minus VCM at the true operating point with SETTLE asserted, no operating-point aid, 1 mV range; transistors | at least -0.1, at most 0.1 V | -0.025507 | fast_hot sample 5 | met on the schematic |
-| vint minus VCM at the true operating point with SETTLE asserted, no operating-point aid, 3 mV range; transistors | at least -0.1, at most 0.1 V | -0.076115 | fast_hot sample 5 | met on the schematic |
 <!-- results end -->
 
-The plot below was made by `make channel`, which runs the channel bench at tt
-(`signoff sim signoff/tooth_afe.toml channel --corner tt`): the signal V_R
-minus V_in of a 1.5x tooth field at 1 kHz and OUT, in both ranges.
+The plot below was made by `make channel` in the same clean-clone run. It
+runs the channel bench at tt (`signoff sim signoff/tooth_afe.toml channel
+--corner tt`) and shows the signal V_R minus V_in of a 1.5x tooth field at
+1 kHz and OUT, in both ranges.
 
 ![Channel at tt](doc/channel_tt.png)
 

@@ -34,3 +34,9 @@ of the plain ones: about 0.02 % per mV. At the leakage limit of 0.25 pA and
 the highest R_eff (86 GOhm, ss at -40 C with low passives), the settled
 offset is 22 mV, so even a lead-in that had covered none of it would leave
 under 0.5 % in the trip point.
+
+In the clean-clone CI run of ee6b8f4 the lead rows read -0.27 to +0.61 %
+at slow_cold and fast_hot, and that run took 750 s on 8 cores. Its known
+answers (an ideal 40 GOhm read as 40.0007 to 40.0012 GOhm, an open T-switch
+as 2.1e-6 pA) equal those of the run of 17ae3ae, and its fast_hot sample 1
+reads the rising 1 mV trip point as 0.9889 mV against 0.9913 mV then.
