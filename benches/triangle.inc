@@ -1,9 +1,9 @@
 * ============================================================================
 * triangle.inc   500 Hz triangle on bfield for the trip benches
 * ============================================================================
-* The deck defines ttriangle and amplitude (peak field in mT). Four periods
-* start from the negative peak, so that the filtered baseline under the
-* thresholds starts with little offset, and return to zero.
+* trip_sequence.inc defines ttriangle and amplitude (peak field in mT). Four
+* periods start from the negative peak, so that the filtered baseline under
+* the thresholds starts with little offset, and return to zero.
 
 vfield    bfield 0 pwl(0 0 {ttriangle} 0 {ttriangle + 50u} {-amplitude}
 +   {ttriangle + 1.05m} {amplitude} {ttriangle + 2.05m} {-amplitude}

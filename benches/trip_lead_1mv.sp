@@ -11,20 +11,7 @@
 * ---------------------------------------------------------------- sequence
 .param rangebit  = 0
 .param periods   = 20
-.param amplitude = {0.32 + 0.64*rangebit}
-.param tsettle   = 0.3m
-.param tclock    = 1m
-.param tlast     = {tclock + (periods - 1)*20m}
-.param ttriangle = {tlast + 2m}
-.param tstop     = {tlast + 18.5m}
-.csparam ttriangle = {ttriangle}
-.csparam tstop     = {tstop}
-.csparam periods   = {periods}
-
-vsettle   settle_src 0 pwl(0 {vdd} {tsettle} {vdd} {tsettle + 10n} 0)
-.include clock.inc
-vrange    range_src 0 {rangebit*vdd}
-.include triangle.inc
+.include trip_sequence.inc
 
 voffset   offset 0 0
 
