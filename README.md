@@ -36,7 +36,7 @@ through C3 to the amplifier's non-inverting node.
 ## 2. Results
 
 <!-- results begin: written by scripts/results_table.tcl -->
-The table below was written from the sign-off run (signoff run signoff/tooth_afe.toml) that .ci/run made on a clean clone of commit ee6b8f4 on 2026-12-21, at tt, slow_cold and fast_hot with 16 mismatch samples on the trip and rest rows; Worst is the worst figure over the corners and samples that ran. That .ci/run took 750 s on 8 cores, against an aim of 30 minutes.
+The table below was written from the sign-off run (signoff run signoff/tooth_afe.toml) that .ci/run made on a clean clone of commit 6512cf2 on 2026-12-21, at tt, slow_cold and fast_hot with 16 mismatch samples on the trip and rest rows; Worst is the worst figure over the corners and samples that ran. That .ci/run took 748 s on 8 cores, against an aim of 30 minutes.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
