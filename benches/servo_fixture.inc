@@ -27,6 +27,8 @@ xcf       vfilt 0     sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=490
 rclk      clk_src clk 200
 rsettle   settle_src settle 200
 xservo    vfilt sumi vint vcm clk settle 0 0 vdd iint ipg rst rstb vdd 0   servo_core
+* S2's n-well on VCM to the substrate, which Magic does not extract
+dwell_s2  0 vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=4 perim=8
 vsumi     sumi sumi_cap 0
 
 * Gear integration, because the trapezoidal rule leaves a ringing current in

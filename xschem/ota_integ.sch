@@ -82,7 +82,7 @@ C {lab_pin.sym} 420 430 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 420 400 0 1 {name=l40 lab=VSS}
 T {tail 2 uA, two copies of M9} 460 360 0 0 0.2 0.2 {}
 T {compensation} 1500 -140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 -40 0 0 {name=CL model=cap_mim_m3_1 W=32 L=32 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 -40 0 0 {name=CL model=cap_mim_m3_1 W=22.6 L=22.6 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1540 -70 0 1 {name=l41 lab=OUT}
 C {lab_pin.sym} 1540 -10 0 1 {name=l42 lab=VSS}
 T {4.2 pF holds the loop on C_int

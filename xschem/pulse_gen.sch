@@ -400,7 +400,7 @@ C {lab_pin.sym} 4980 660 0 0 {name=l433 lab=kick_b}
 C {lab_pin.sym} 5020 690 0 1 {name=l434 lab=hold}
 C {lab_pin.sym} 5020 660 0 1 {name=l435 lab=VDD}
 T {charges hold to VDD during the kick, under 0.5 us at slow_cold} 5120 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 100 0 0 {name=CR2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 100 0 0 {name=CR2 model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {lab_pin.sym} 5400 70 0 1 {name=l436 lab=hold}
 C {lab_pin.sym} 5400 130 0 1 {name=l437 lab=VSS}
 T {reset width, 0.3 to 0.5 ms: over eight time

@@ -45,7 +45,3 @@ C {lab_pin.sym} 580 100 0 0 {name=l27 lab=MIDB}
 C {lab_pin.sym} 620 130 0 1 {name=l28 lab=T}
 C {lab_pin.sym} 620 100 0 1 {name=l29 lab=VDD}
 T {} 670 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 300 200 0 0 {name=D1 model=model__parasitic__diode_ps2nw area=4 perim=8 spiceprefix=""}
-C {lab_pin.sym} 300 170 0 1 {name=l30 lab=VCM}
-C {lab_pin.sym} 300 230 0 1 {name=l31 lab=VSS}
-T {S2 well to substrate, 2 um x 2 um, fed by the VCM buffer} 330 190 0 0 0.2 0.2 {}
