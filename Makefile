@@ -5,9 +5,9 @@ CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists sources channel test unit signoff clean
+.PHONY: all netlists sources layout layout-png channel test unit signoff clean
 
-all: netlists sources
+all: netlists sources layout
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLIST)
@@ -22,6 +22,25 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | build
 
 build/xschem:
 	mkdir -p $@
+
+# ---------------------------------------------------------------- layout
+# servo_core from its Magic script; GDS and logs stay in build/layout. Magic
+# goes on after a script error, so the GDS is removed first and must exist.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/servo_core.gds
+
+build/layout/servo_core.gds: layout/servo_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/servo_core.tcl < /dev/null > build/layout/servo_core.log 2>&1
+	@test -s $@ || { tail -20 build/layout/servo_core.log; echo "no layout from layout/servo_core.tcl"; exit 1; }
+	@grep -h "^servo_core" build/layout/servo_core.log
+
+# The layout picture for the README and the datasheet, through KLayout's
+# Python module with the kit's layer colours.
+layout-png: build/layout/servo_core.gds
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/servo_core.gds doc/servo_core_layout.png
 
 # ---------------------------------------------------------------- bench sources
 # The clock and tick PWL sources are committed; this remakes them after a
@@ -42,7 +61,7 @@ channel: netlists
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || exit 1; \

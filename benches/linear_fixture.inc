@@ -1,14 +1,15 @@
 * ============================================================================
 * linear_fixture.inc   channel with the resistor at its effective value
 * ============================================================================
-* The T-switch and pulse generator are replaced by an ideal 40 GOhm from
-* vfilt to sumi, as for .noise and .ac, where ngspice cannot sample. Three
+* The servo core sits with its clock low, so the T-switch is open, and an
+* ideal 40 GOhm from vfilt to sumi stands for the sampled resistor, as for
+* .noise and .ac, where ngspice cannot sample. Three
 * probe pairs sit in the loops at zero value: amp (OTA output to vamp),
 * servo (integrator output to the amplifier's vint input) and integ
 * (integrator output to C_int).
 * The bench drives vsig (the bridge signal), vcommon (moved on both inputs)
-* and range_src. SETTLE is low unless the bench raises settle_level, and a
-* bench for the SETTLE mode also sets reff to the switch-closed 1 MOhm.
+* and range_src. SETTLE is low unless the bench raises settle_level, which
+* closes the core's own 1 MOhm, and a bench for that mode takes reff out.
 
 .include ../spice/ccia.spice
 
@@ -33,7 +34,6 @@ xbias     iota iint icmp iaaf ipg iguard ivcm ithr vdd 0   bias_gen
 xladder   ref ref_hi ref_cm ref_lo 0                       ref_ladder
 xvcm      ref_cm vcm ivcm vdd 0                            vcm_buf
 xdcm      vcm 0       sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=49
-rpg       ipg 0 100k
 
 * ---------------------------------------------------------------- amplifier
 rrange    range_src range 200
@@ -59,12 +59,13 @@ vsettle   settle 0 {settle_level}
 xaaf      amp_b vfilt settle iaaf vdd 0                    aa_filter
 xcf       vfilt 0     sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=490
 reff      vfilt sumi {reff}
-xinteg    vcm sumi int_a iint vdd 0                        ota_integ
+xservo    vfilt sumi int_a vcm 0 settle range 0 vdd iint ipg rst_open rstb_open vdd 0   servo_core
+* S2's n-well on VCM to the substrate, as drawn (2.11 x 2.34 um); Magic
+* extracts no well diode.
+dwell_s2  0 vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=4.94 perim=8.9
 vprobe_servo servo_b int_a dc 0 ac 0
 iprobe_servo 0 servo_b dc 0 ac 0
 vprobe_integ integ_b int_a dc 0 ac 0
 iprobe_integ 0 integ_b dc 0 ac 0
 xcint     sumi cint_plate sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=980
 xrint     cint_plate integ_b 0 sky130_fd_pr__res_high_po_0p35 l=90
-cwire_i   sumi 0 20f
-cwire_v   int_a 0 50f

@@ -27,8 +27,9 @@ xcf       vfilt 0     sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=490
 rclk      clk_src clk 200
 rsettle   settle_src settle 200
 xservo    vfilt sumi vint vcm clk settle 0 0 vdd iint ipg rst rstb vdd 0   servo_core
-* S2's n-well on VCM to the substrate, which Magic does not extract
-dwell_s2  0 vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=4 perim=8
+* S2's n-well on VCM to the substrate, as drawn (2.11 x 2.34 um); Magic
+* extracts no well diode.
+dwell_s2  0 vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=4.94 perim=8.9
 vsumi     sumi sumi_cap 0
 
 * Gear integration, because the trapezoidal rule leaves a ringing current in
@@ -40,8 +41,6 @@ vsumi     sumi sumi_cap 0
 bhold     vint sumi_cap i = v(vint, sumi_cap)*1n*(time < 1u)
 xcint     sumi_cap cint_plate sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=980
 xrint     cint_plate vint 0 sky130_fd_pr__res_high_po_0p35 l=90
-cwire_i   sumi 0 20f
-cwire_v   vint 0 50f
 
 * ---------------------------------------------------------------- amplifier as load
 * C3 and the servo divider of the amplifier in the 1 mV range, which load

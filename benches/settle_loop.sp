@@ -2,9 +2,10 @@
 * ============================================================================
 .include linear_fixture.inc
 
-* SETTLE bypasses the filter and holds the resistor closed, so the loop runs
-* 40000 times faster than in normal operation.
-.param reff = 1meg
+* SETTLE bypasses the filter and holds the core's resistor closed, so the
+* loop runs 40000 times faster than in normal operation. The ideal effective
+* resistor is taken out.
+.param reff = 1e18
 .param settle_level = {vdd}
 
 .param rangebit = 0

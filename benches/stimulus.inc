@@ -45,7 +45,7 @@ xdut vdd 0 vin vr ref clk range trim1 trim0 settle out tooth_afe
 * optran), with SETTLE high and the clock low throughout, so it ends in the
 * settled SETTLE state that the operating point stands for: the one-shot
 * (0.5 ms at most) has run out and the SETTLE servo has settled.
-.ic v(xdut.xservo.xpulse.hold)=0
+.ic v(xdut.xservo.xpulse_hold)=0
 
 * OUT low at the operating point. The comparator's own nodes must agree,
 * or Newton lands in the other state.

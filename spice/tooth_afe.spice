@@ -25,15 +25,14 @@ cwire_amp vamp VSS 100f
 xaaf      vamp vfilt SETTLE iaaf VDD VSS                   aa_filter
 xcf       vfilt VSS   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=490
 xservo    vfilt sumi vint vcm CLK SETTLE RANGE TRIM1 TRIM0 iint ipg rst rstb VDD VSS   servo_core
-* S2's n-well on VCM to the substrate, which Magic does not extract
-dwell_s2  VSS vcm   sky130_fd_pr__model__parasitic__diode_ps2nw area=4 perim=8
+* S2's n-well on VCM to the substrate, as drawn (2.11 x 2.34 um); Magic
+* extracts no well diode.
+dwell_s2  VSS vcm   sky130_fd_pr__model__parasitic__diode_ps2nw area=4.94 perim=8.9
 * The resistor in series with C_int turns the integrator's right-half-plane
 * zero (gm over C_int) into a left-half-plane one near 30 kHz, which the
 * SETTLE loop needs. It must stay above 1/gm of ota_integ at every corner.
 xcint     sumi cint_plate sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=980
 xrint     cint_plate vint VSS sky130_fd_pr__res_high_po_0p35 l=90
-cwire_i   sumi VSS 20f
-cwire_v   vint VSS 50f
 
 * ---------------------------------------------------------------- comparator
 * Thresholds ride on the filtered baseline, vfilt plus and minus a resistor
