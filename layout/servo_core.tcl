@@ -467,7 +467,7 @@ proc draw_dcr_res {} {
     pin VSS metal1 $left $bottom $right [expr {$ring + 0.145}]
 }
 
-# ----------------------------------------------------------------- pulse_gen
+# ---------------------------------------------------------------- pulse_gen
 
 # Floorplan (um): nfet row and the long-L stack below a metal2 channel, pfet
 # row and resistors above it, MIM rows over the channel and over the pfets.
