@@ -458,3 +458,89 @@ and the reviewer's findings L1 to L9 follow with their fixes.
      - One bench for each range, each run per corner, and their rows
        first among the project rows.
      - The CI time recorded in the README.
+
+7. Layout of servo_core
+=======================
+
+servo_core is drawn by ``layout/servo_core.tcl`` from the kit's device
+generators, and its capacitance extraction replaces its schematic in every
+bench that holds it. The table below keeps the leakage and matching choices
+of the layout and the figures that moved between schematic and extraction.
+The runs named are the clean-clone ``.ci/run`` of 6512cf2 (schematic) and
+of 1522fb6 (extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Case or choice
+     - Severity
+     - Layout
+     - Covered by
+   * - D1
+     - S2's junction on sumi is the leak that the mean-current rows judge.
+     - Serious
+     - S2 stands alone in its own n-well at VCM, one finger, with sumi on
+       the smaller diffusion (0.145 um2, 1.58 um of perimeter as
+       extracted). The VCM n-tap ring around it is the guard ring of
+       sumi.
+     - Rows ``dcr_leak`` (0.083 pA worst, 1522fb6) and ``core_leak``
+       (0.074 to 0.077 pA at 85 C, same run).
+   * - D2
+     - sumi and the resistor's end pick up charge from the clock and the
+       switch drive.
+     - Moderate
+     - sumi touches only poly in ota_integ, where it runs 29 um on metal2,
+       and 6.5 um of metal2 joins it to the T-switch with VCM beside it.
+       The four switch
+       drives come down from the pulse generator above the T-switch, and
+       the resistor's end leaves on the other side.
+     - Row ``baseline_step_1mv`` (0.31 mV against 2 mV, 1522fb6); the
+       block extraction reads 0.02 fF from sumi to ONB.
+   * - D3
+     - Magic extracts no n-well to substrate diode, and LVS refuses one in
+       a drawn block's schematic.
+     - Moderate
+     - The diode stands beside every servo_core instance, sized from the
+       drawn well (4.94 um2, 8.9 um). It loads VCM only.
+     - Design note on the well diode in a drawn block's schematic.
+   * - D4
+     - Gradients across the integrator's input pair and mirrors add to
+       its offset, which moves the trip point.
+     - Moderate
+     - The input pair is common centroid (A B B A, each device in two
+       halves) with a dummy at each end; the mirrors stand side by side in
+       one orientation with dummies.
+     - LVS of servo_core. The trip rows' mismatch samples model the
+       devices' own mismatch, not gradients, so the centroid's benefit is
+       not simulated.
+   * - D5
+     - The 1 MOhm resistor's segments and ends set R_eff and its RC.
+     - Moderate
+     - 20 straight segments of 49.75 um in series, with a dummy segment
+       at each end tied to VSS. Each segment adds an end contact of about
+       590 Ohm, 1 % in all.
+     - Rows ``dcr_reff_pos`` and ``dcr_reff_neg``.
+   * - D6
+     - The pulse width's trim steps depend on the ratio of the trim
+       capacitors.
+     - Minor
+     - CT2, CT3 and CT4 are equal 7.45 um units side by side in one
+       orientation, beside CT1. The generator's 30 um limit made CL and
+       CR2 four units each, in the schematics too.
+     - LVS; design note on MIM units larger than the generator draws.
+   * - D7
+     - Extraction moves the switched-resistor figures.
+     - Moderate
+     - None needed. R_eff fell from 45.8 and 40.3 to 43.3 and 34.3 GOhm at
+       tt, the mean current into sumi at fast_hot rose from 0.052 to
+       0.083 pA and the baseline step from 0.20 to 0.31 mV, all inside
+       their limits.
+     - Design note on the figures that moved with the extracted core.
+   * - D8
+     - A contact left out of S2's well tie would leave the well floating
+       with no DRC error.
+     - Serious
+     - Caught by LVS.
+     - Planted fault ``s2_well_tie_missing`` in ``servo_core.toml``.

@@ -12,7 +12,8 @@ period, an effective 40 GOhm. The amplifier's summing nodes carry only 5 V
 PMOS diffusions in wells held at the nodes' own mean, and the comparator's
 thresholds ride on the servo's filtered baseline, so neither junction
 leakage at 85 C nor a held offset moves the trip point. Every block is
-drawn in transistors and simulated in ngspice 45.
+drawn in transistors and simulated in ngspice 45, and the servo core is
+also drawn as layout, whose extraction every bench that holds it simulates.
 
 ## 1. Block diagram
 
@@ -36,68 +37,68 @@ through C3 to the amplifier's non-inverting node.
 ## 2. Results
 
 <!-- results begin: written by scripts/results_table.tcl -->
-The table below was written from the sign-off run (signoff run signoff/tooth_afe.toml) that .ci/run made on a clean clone of commit 6512cf2 on 2026-12-21, at tt, slow_cold and fast_hot with 16 mismatch samples on the trip and rest rows; Worst is the worst figure over the corners and samples that ran. That .ci/run took 748 s on 8 cores, against an aim of 30 minutes.
+The table below was written from the sign-off run (signoff run signoff/tooth_afe.toml) that .ci/run made on a clean clone of commit 1522fb6 on 2026-12-21, at tt, slow_cold and fast_hot with 16 mismatch samples on the trip and rest rows; Worst is the worst figure over the corners and samples that ran. The column servo_core says extracted where the row's bench holds the drawn core, which is then simulated from its capacitance extraction; the other blocks are simulated from their schematics, which the Status column calls the schematic. That .ci/run took 843 s on 8 cores, against an aim of 30 minutes.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| rising trip point, 1 mV range, before trim; transistors, core extracted once drawn | at least 0.75, at most 1.25 mV | 1.0526 | slow_cold sample 11 | met on the schematic |
-| falling trip point, 1 mV range, before trim; transistors, core extracted once drawn | at least -1.25, at most -0.75 mV | -1.0542 | slow_cold sample 5 | met on the schematic |
-| rising trip point, 3 mV range, before trim; transistors, core extracted once drawn | at least 2.25, at most 3.75 mV | 3.1535 | slow_cold sample 11 | met on the schematic |
-| falling trip point, 3 mV range, before trim; transistors, core extracted once drawn | at least -3.75, at most -2.25 mV | -3.1385 | slow_cold sample 2 | met on the schematic |
-| rising trip point, 1 mV range, V_in 25 mV above V_R; transistors | at least 0.75, at most 1.25 mV | 1.0268 | slow_cold | met on the schematic |
-| falling trip point, 1 mV range, V_in 25 mV above V_R; transistors | at least -1.25, at most -0.75 mV | -1.0392 | fast_hot | met on the schematic |
-| rising trip point, 1 mV range, V_in 25 mV below V_R; transistors | at least 0.75, at most 1.25 mV | 1.0318 | slow_cold | met on the schematic |
-| falling trip point, 1 mV range, V_in 25 mV below V_R; transistors | at least -1.25, at most -0.75 mV | -1.0336 | slow_cold | met on the schematic |
-| rising trip point, 3 mV range, V_in 25 mV above V_R; transistors | at least 2.25, at most 3.75 mV | 3.0609 | slow_cold | met on the schematic |
-| falling trip point, 3 mV range, V_in 25 mV above V_R; transistors | at least -3.75, at most -2.25 mV | -3.0879 | slow_cold | met on the schematic |
-| rising trip point, 3 mV range, V_in 25 mV below V_R; transistors | at least 2.25, at most 3.75 mV | 3.0791 | slow_cold | met on the schematic |
-| falling trip point, 3 mV range, V_in 25 mV below V_R; transistors | at least -3.75, at most -2.25 mV | -3.0739 | slow_cold | met on the schematic |
-| effective resistance with +25 mV across it; transistors, core extracted once drawn | at least 15 GOhm | 45.798 | tt | met on the schematic |
-| effective resistance with -25 mV across it; transistors, core extracted once drawn | at least 15 GOhm | 40.313 | tt | met on the schematic |
-| magnitude of the mean current into the integrator summing node over whole clock periods, 0 V across the resistor; transistors, core extracted once drawn | at most 0.25 pA | 0.051937 | fast_hot temp=85 | met on the schematic |
-| servo high-pass corner, 1 mV range; model with parameters from block simulations at the same corner | at most 1.5 Hz |  |  | not measured |
-| servo high-pass corner, 3 mV range; model with parameters from block simulations at the same corner | at most 1.5 Hz |  |  | not measured |
-| servo high-pass corner below 0.6 Hz in the 1 mV range; model | at most 0.6 Hz |  |  | not measured (stretch) |
-| input-referred noise 1 Hz to 10 kHz, 1 mV range; .noise estimate with the resistor at its effective value; schematic | at most 30 uVrms | 4.1326 | fast_hot | met on the schematic |
-| input-referred noise 1 Hz to 10 kHz, 3 mV range; .noise estimate with the resistor at its effective value; schematic | at most 30 uVrms | 11.72 | fast_hot | met on the schematic |
-| rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 1 mV range; transistors | at least 20, at most 20  | 20 | tt | met on the schematic |
-| rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 3 mV range; transistors | at least 20, at most 20  | 20 | tt | met on the schematic |
-| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 1 mV range; transistors | at most 20 us | 6.367 | tt | met on the schematic |
-| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 3 mV range; transistors | at most 20 us | 6.482 | tt | met on the schematic |
-| rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 1 mV range; transistors, core extracted once drawn | at least 20, at most 20  | 20 | tt | met on the schematic |
-| rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 3 mV range; transistors, core extracted once drawn | at least 20, at most 20  | 20 | tt | met on the schematic |
-| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 1 mV range; transistors, core extracted once drawn | at most 20 us | 8.994 | slow_cold | met on the schematic |
-| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 3 mV range; transistors, core extracted once drawn | at most 20 us | 7.483 | slow_cold | met on the schematic |
-| mean current from VDD and REF over whole clock periods, bridge excluded, taken from a transient; transistors | at most 60 uA | 42.979 | tt | met on the schematic |
-| phase margin of the amplifier loop with its real loads, 1 mV range; transistors | at least 60 deg | 88.057 | fast_hot | met on the schematic |
-| phase margin of the amplifier loop with its real loads, 3 mV range; transistors | at least 60 deg | 87.868 | fast_hot | met on the schematic |
-| phase margin of the servo loop, 1 mV range; transistors with the resistor at its effective value | at least 60 deg | 84.963 | fast_hot | met on the schematic |
-| phase margin of the servo loop, 3 mV range; transistors with the resistor at its effective value | at least 60 deg | 86.485 | fast_hot | met on the schematic |
-| phase margin of the integrator OTA loop on its 100 pF capacitor with its real load; transistors | at least 60 deg | 74.125 | fast_hot | met on the schematic |
-| bias current 100 us after a 10 us supply ramp, as a share of its settled value; transistors | at least 0.9, at most 1.1  | 1 | tt | met on the schematic |
-| bias current 100 us after a 10 ms supply ramp, as a share of its settled value; transistors | at least 0.9, at most 1.1  | 1 | tt | met on the schematic |
-| magnitude of the model's trip point error against the transistors, 1 mV range | at most 5 % |  |  | not measured |
-| magnitude of the model's trip point error against the transistors, 3 mV range | at most 5 % |  |  | not measured |
-| change of the positive trip point, 3 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | 0.61418 | fast_hot | met on the schematic |
-| change of the negative trip point, 3 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | -0.27394 | fast_hot | met on the schematic |
-| change of the positive trip point, 1 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | 0.17496 | slow_cold | met on the schematic |
-| change of the negative trip point, 1 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | 0.21195 | slow_cold | met on the schematic |
-| vint minus VCM at the true operating point with SETTLE asserted, no operating-point aid, 1 mV range; transistors | at least -0.1, at most 0.1 V | -0.025507 | fast_hot sample 5 | met on the schematic |
-| vint minus VCM at the true operating point with SETTLE asserted, no operating-point aid, 3 mV range; transistors | at least -0.1, at most 0.1 V | -0.076115 | fast_hot sample 5 | met on the schematic |
-| magnitude of the step of vamp's baseline across one servo pulse at a tooth peak, 1.5x tooth at 1 kHz, 1 mV range; transistors | at most 2 mV | 0.2038 | tt | met on the schematic |
-| magnitude of the step of vamp's baseline across one servo pulse at a tooth peak, 1.5x tooth at 1 kHz, 3 mV range; transistors | at most 2 mV | 0.0694 | fast_hot | met on the schematic |
-| rising edges for 20 periods of a 1.5x tooth after RANGE moves from the 1 mV to the 3 mV range under SETTLE with V_in 25 mV above V_R held on vint; transistors | at least 20, at most 20  | 20 | tt | met on the schematic |
-| rising edges for 20 periods of a 1.5x tooth after RANGE moves from the 3 mV to the 1 mV range under SETTLE with V_in 25 mV below V_R held on vint; transistors | at least 20, at most 20  | 20 | tt | met on the schematic |
-| rising edges for 20 periods of a 1.5x tooth after power-up from 0 V and a SETTLE pulse, 1 mV range; transistors | at least 20, at most 20  | 20 | tt | met on the schematic |
-| an ideal 40 GOhm in place of the switched resistor, read by the dcr measurement | at least 39.6, at most 40.4 GOhm | 40.001 | fast_hot | met on the schematic |
-| magnitude of the mean current into sumi with the T-switch held open, 27 C; transistors | at most 0.01 pA | 2.1426e-06 | tt | met on the schematic |
-| one bias element with +50 mV across it, junctions and gmin included; transistors | at least 600 GOhm | 2969 | fast_hot | met on the schematic |
-| one bias element with -50 mV across it, junctions and gmin included; transistors | at least 600 GOhm | 705.14 | fast_hot | met on the schematic |
-| vamp minus sumi at the operating point with SETTLE asserted; transistors | at least -1, at most 1 mV | -0.00046002 | fast_hot | met on the schematic |
-| phase margin of the servo loop while SETTLE holds the resistor closed and bypasses the filter, 1 mV range; transistors | at least 60 deg | 80.423 | slow_cold | met on the schematic |
-| phase margin of the servo loop while SETTLE holds the resistor closed and bypasses the filter, 3 mV range; transistors | at least 60 deg | 87.781 | slow_cold | met on the schematic |
-| magnitude of the gain from VIN and VR moved together to vamp at 100 Hz, 1 mV range; transistors with the resistor at its effective value | at most 0.1  | 0.014571 | fast_hot | met on the schematic |
-| magnitude of the gain from VIN and VR moved together to vamp at 100 Hz, 3 mV range; transistors with the resistor at its effective value | at most 0.1  | 0.014566 | fast_hot | met on the schematic |
+| Row | Limit | Worst | Where | servo_core | Status |
+|---|---|---|---|---|---|
+| rising trip point, 1 mV range, before trim; transistors, core extracted once drawn | at least 0.75, at most 1.25 mV | 1.0607 | slow_cold sample 2 | extracted | met on the schematic |
+| falling trip point, 1 mV range, before trim; transistors, core extracted once drawn | at least -1.25, at most -0.75 mV | -1.0549 | slow_cold sample 9 | extracted | met on the schematic |
+| rising trip point, 3 mV range, before trim; transistors, core extracted once drawn | at least 2.25, at most 3.75 mV | 3.16 | slow_cold sample 2 | extracted | met on the schematic |
+| falling trip point, 3 mV range, before trim; transistors, core extracted once drawn | at least -3.75, at most -2.25 mV | -3.1289 | slow_cold sample 9 | extracted | met on the schematic |
+| rising trip point, 1 mV range, V_in 25 mV above V_R; transistors | at least 0.75, at most 1.25 mV | 1.0257 | slow_cold | extracted | met on the schematic |
+| falling trip point, 1 mV range, V_in 25 mV above V_R; transistors | at least -1.25, at most -0.75 mV | -1.0384 | slow_cold | extracted | met on the schematic |
+| rising trip point, 1 mV range, V_in 25 mV below V_R; transistors | at least 0.75, at most 1.25 mV | 1.0318 | slow_cold | extracted | met on the schematic |
+| falling trip point, 1 mV range, V_in 25 mV below V_R; transistors | at least -1.25, at most -0.75 mV | -1.0325 | slow_cold | extracted | met on the schematic |
+| rising trip point, 3 mV range, V_in 25 mV above V_R; transistors | at least 2.25, at most 3.75 mV | 3.0588 | slow_cold | extracted | met on the schematic |
+| falling trip point, 3 mV range, V_in 25 mV above V_R; transistors | at least -3.75, at most -2.25 mV | -3.0835 | slow_cold | extracted | met on the schematic |
+| rising trip point, 3 mV range, V_in 25 mV below V_R; transistors | at least 2.25, at most 3.75 mV | 3.0772 | slow_cold | extracted | met on the schematic |
+| falling trip point, 3 mV range, V_in 25 mV below V_R; transistors | at least -3.75, at most -2.25 mV | -3.0755 | slow_cold | extracted | met on the schematic |
+| effective resistance with +25 mV across it; transistors, core extracted once drawn | at least 15 GOhm | 43.324 | tt | extracted | met on the schematic |
+| effective resistance with -25 mV across it; transistors, core extracted once drawn | at least 15 GOhm | 34.285 | tt | extracted | met on the schematic |
+| magnitude of the mean current into the integrator summing node over whole clock periods, 0 V across the resistor; transistors, core extracted once drawn | at most 0.25 pA | 0.083094 | fast_hot temp=85 | extracted | met on the schematic |
+| servo high-pass corner, 1 mV range; model with parameters from block simulations at the same corner | at most 1.5 Hz |  |  | no bench yet | not measured |
+| servo high-pass corner, 3 mV range; model with parameters from block simulations at the same corner | at most 1.5 Hz |  |  | no bench yet | not measured |
+| servo high-pass corner below 0.6 Hz in the 1 mV range; model | at most 0.6 Hz |  |  | no bench yet | not measured (stretch) |
+| input-referred noise 1 Hz to 10 kHz, 1 mV range; .noise estimate with the resistor at its effective value; schematic | at most 30 uVrms | 4.1326 | fast_hot | extracted | met on the schematic |
+| input-referred noise 1 Hz to 10 kHz, 3 mV range; .noise estimate with the resistor at its effective value; schematic | at most 30 uVrms | 11.72 | fast_hot | extracted | met on the schematic |
+| rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 1 mV range; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
+| rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 3 mV range; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
+| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 1 mV range; transistors | at most 20 us | 6.598 | tt | extracted | met on the schematic |
+| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 3 mV range; transistors | at most 20 us | 6.136 | tt | extracted | met on the schematic |
+| rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 1 mV range; transistors, core extracted once drawn | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
+| rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 3 mV range; transistors, core extracted once drawn | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
+| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 1 mV range; transistors, core extracted once drawn | at most 20 us | 7.885 | slow_cold | extracted | met on the schematic |
+| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 3 mV range; transistors, core extracted once drawn | at most 20 us | 7.763 | slow_cold | extracted | met on the schematic |
+| mean current from VDD and REF over whole clock periods, bridge excluded, taken from a transient; transistors | at most 60 uA | 42.98 | tt | extracted | met on the schematic |
+| phase margin of the amplifier loop with its real loads, 1 mV range; transistors | at least 60 deg | 88.057 | fast_hot | extracted | met on the schematic |
+| phase margin of the amplifier loop with its real loads, 3 mV range; transistors | at least 60 deg | 87.868 | fast_hot | extracted | met on the schematic |
+| phase margin of the servo loop, 1 mV range; transistors with the resistor at its effective value | at least 60 deg | 84.976 | fast_hot | extracted | met on the schematic |
+| phase margin of the servo loop, 3 mV range; transistors with the resistor at its effective value | at least 60 deg | 86.506 | fast_hot | extracted | met on the schematic |
+| phase margin of the integrator OTA loop on its 100 pF capacitor with its real load; transistors | at least 60 deg | 74.125 | fast_hot | extracted | met on the schematic |
+| bias current 100 us after a 10 us supply ramp, as a share of its settled value; transistors | at least 0.9, at most 1.1  | 1 | tt | not in the bench | met on the schematic |
+| bias current 100 us after a 10 ms supply ramp, as a share of its settled value; transistors | at least 0.9, at most 1.1  | 1 | tt | not in the bench | met on the schematic |
+| magnitude of the model's trip point error against the transistors, 1 mV range | at most 5 % |  |  | no bench yet | not measured |
+| magnitude of the model's trip point error against the transistors, 3 mV range | at most 5 % |  |  | no bench yet | not measured |
+| change of the positive trip point, 3 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | -0.56769 | fast_hot | extracted | met on the schematic |
+| change of the negative trip point, 3 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | -0.18372 | slow_cold | extracted | met on the schematic |
+| change of the positive trip point, 1 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | -0.28326 | fast_hot | extracted | met on the schematic |
+| change of the negative trip point, 1 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | -0.17355 | slow_cold | extracted | met on the schematic |
+| vint minus VCM at the true operating point with SETTLE asserted, no operating-point aid, 1 mV range; transistors | at least -0.1, at most 0.1 V | -0.025497 | fast_hot sample 5 | extracted | met on the schematic |
+| vint minus VCM at the true operating point with SETTLE asserted, no operating-point aid, 3 mV range; transistors | at least -0.1, at most 0.1 V | -0.076174 | fast_hot sample 5 | extracted | met on the schematic |
+| magnitude of the step of vamp's baseline across one servo pulse at a tooth peak, 1.5x tooth at 1 kHz, 1 mV range; transistors | at most 2 mV | 0.3096 | fast_hot | extracted | met on the schematic |
+| magnitude of the step of vamp's baseline across one servo pulse at a tooth peak, 1.5x tooth at 1 kHz, 3 mV range; transistors | at most 2 mV | 0.1137 | fast_hot | extracted | met on the schematic |
+| rising edges for 20 periods of a 1.5x tooth after RANGE moves from the 1 mV to the 3 mV range under SETTLE with V_in 25 mV above V_R held on vint; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
+| rising edges for 20 periods of a 1.5x tooth after RANGE moves from the 3 mV to the 1 mV range under SETTLE with V_in 25 mV below V_R held on vint; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
+| rising edges for 20 periods of a 1.5x tooth after power-up from 0 V and a SETTLE pulse, 1 mV range; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
+| an ideal 40 GOhm in place of the switched resistor, read by the dcr measurement | at least 39.6, at most 40.4 GOhm | 40.001 | fast_hot | extracted | met on the schematic |
+| magnitude of the mean current into sumi with the T-switch held open, 27 C; transistors | at most 0.01 pA | 2.1456e-06 | tt | extracted | met on the schematic |
+| one bias element with +50 mV across it, junctions and gmin included; transistors | at least 600 GOhm | 2969 | fast_hot | not in the bench | met on the schematic |
+| one bias element with -50 mV across it, junctions and gmin included; transistors | at least 600 GOhm | 705.14 | fast_hot | not in the bench | met on the schematic |
+| vamp minus sumi at the operating point with SETTLE asserted; transistors | at least -1, at most 1 mV | -0.00046835 | fast_hot | extracted | met on the schematic |
+| phase margin of the servo loop while SETTLE holds the resistor closed and bypasses the filter, 1 mV range; transistors | at least 60 deg | 85.687 | slow_cold | extracted | met on the schematic |
+| phase margin of the servo loop while SETTLE holds the resistor closed and bypasses the filter, 3 mV range; transistors | at least 60 deg | 88.956 | slow_cold | extracted | met on the schematic |
+| magnitude of the gain from VIN and VR moved together to vamp at 100 Hz, 1 mV range; transistors with the resistor at its effective value | at most 0.1  | 0.016026 | fast_hot | extracted | met on the schematic |
+| magnitude of the gain from VIN and VR moved together to vamp at 100 Hz, 3 mV range; transistors with the resistor at its effective value | at most 0.1  | 0.016021 | fast_hot | extracted | met on the schematic |
 <!-- results end -->
 
 The plot below was made by `make channel` in the same clean-clone run. It
@@ -106,6 +107,18 @@ runs the channel bench at tt (`signoff sim signoff/tooth_afe.toml channel
 1 kHz and OUT, in both ranges.
 
 ![Channel at tt](doc/channel_tt.png)
+
+The servo core (ota_integ, tswitch, dcr_res and pulse_gen) is drawn by one
+Magic script, `layout/servo_core.tcl`, from the kit's device generators.
+Its outline is 150.8 um x 139.3 um, 21006 um2, as `make layout` printed in
+the same run. In that run `signoff run signoff/servo_core.toml` ended in
+SIGNOFF PASS: no violation in the kit's KLayout deck or in Magic's full
+rules, an LVS match of 83 devices and 15 ports against the schematic,
+1385 fF of extracted wiring, and a mean current into sumi of 0.074 to
+0.077 pA at 85 C (at most 0.25 pA) on the extracted core alone at all three
+corners. The picture below was made from that layout by `make layout-png`.
+
+![servo_core layout](doc/servo_core_layout.png)
 
 ## 3. Pins
 
@@ -160,29 +173,36 @@ OUT in `doc/channel_tt.png` (it installs gnuplot where it is missing):
     make channel
 
 The tests, which `.ci/run` calls on every landing before it runs
-`make channel` once: the tcltest suite of the project's scripts, then
-`signoff run` on every configuration in `signoff/`, then the list of open
+`make channel` once: the tcltest suite of the project's scripts, then the
+servo core's layout from its Magic script (`make layout`), then
+`signoff run` on every configuration in `signoff/` (`tooth_afe.toml` for
+the channel, `servo_core.toml` for the drawn core), then the list of open
 items in `signoff/pending`. The time of the last clean-clone run is given
 with the results above.
 
     make test
 
+The layout picture in `doc/servo_core_layout.png` is remade by
+`make layout-png`, which needs KLayout's Python module (`PYTHON_EXE`).
+
 ## 6. Open items
 
 The unmet rows and the parts not built yet are listed in `signoff/pending`,
 each with its figure and reason, and `make test` prints the list. The
-model, the drawn servo_core, the layout fault and the model's circuit fault
-come later. One planted circuit fault (`tests/faults/`, S2's n-well on VSS)
-must fail the mean-leakage row at every corner. The design
-notes in `doc/notes/` keep each failure met so far with its cause and fix,
-and `doc/design_review.rst` keeps the reviews' findings with the rows that
-cover them.
+model and the model's circuit fault come later. Two planted faults are in
+`tests/faults/`. The circuit fault ties S2's n-well to VSS in both the
+schematic and the layout, so LVS passes, and must fail the mean-leakage row
+at every corner. The layout fault leaves out the contact that ties S2's
+n-tap ring to VCM, and must fail LVS. The design notes in `doc/notes/` keep
+each failure met so far with its cause and fix, and `doc/design_review.rst`
+keeps the reviews' findings with the rows that cover them.
 
 ## 7. Tools
 
-The project needs the sign-off command `signoff`, ngspice 45, xschem, the
-sky130A PDK under `$PDK_ROOT`, Tcl 8.6 with tcltest, GNU make and, for the
-plot only, gnuplot (Debian's gnuplot-nox). `signoff` is the project's sign-off: only SIGNOFF PASS,
+The project needs the sign-off command `signoff`, ngspice 45, xschem,
+Magic, netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Tcl 8.6 with
+tcltest, GNU make and, for the plot only, gnuplot (Debian's gnuplot-nox).
+The layout picture also needs KLayout's Python module. `signoff` is the project's sign-off: only SIGNOFF PASS,
 its last line, is signed off. SIGNOFF OPEN means that every failing item is
 listed in `signoff/pending` with its reason.
 
@@ -194,8 +214,9 @@ The following table gives the layout of the repository.
 |---|---|
 | `xschem/` | leaf schematics, one block a file, with the reason for each size beside the device |
 | `spice/` | the levels above the leaves: `ccia` (amplifier and servo input network) and `tooth_afe` |
+| `layout/` | `servo_core.tcl`, the Magic script that draws the servo core from the kit's device generators |
 | `benches/` | ngspice decks and their shared fixtures; `clock.inc` and `tick.inc` are written by `scripts/clock.tcl` |
-| `scripts/` | Tcl measurement, report and source-generating scripts |
+| `scripts/` | Tcl measurement, report and source-generating scripts, and the layout picture's KLayout script |
 | `tests/` | tcltest files, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list; `signoff/crossed/` holds the crossed corners, run by hand |
 | `doc/` | design review, design notes, plots |

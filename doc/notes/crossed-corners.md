@@ -3,6 +3,7 @@
 The locked corners pair slow devices with cold, low supply and high
 passives, and fast devices with hot, high supply and low passives. Seven
 crossings that the specification's ranges allow were run once outside CI,
+before servo_core was drawn, so with its schematic,
 each with the short benches of every block: op, amp_loop, servo_loop,
 settle_loop, integ_loop, startup, dcr, leak (always at 85 C), noise,
 cmgain, supply, bias_element and channel. Nothing stopped working and no
