@@ -3,10 +3,9 @@
 * ============================================================================
 * The servo core sits with its clock low, so the T-switch is open, and an
 * ideal 40 GOhm from vfilt to sumi stands for the sampled resistor, as for
-* .noise and .ac, where ngspice cannot sample. Three
-* probe pairs sit in the loops at zero value: amp (OTA output to vamp),
-* servo (integrator output to the amplifier's vint input) and integ
-* (integrator output to C_int).
+* .noise and .ac, where ngspice cannot sample. Three probe pairs sit in the
+* loops at zero value: amp (OTA output to vamp), servo (integrator output
+* to the amplifier's vint input) and integ (integrator output to C_int).
 * The bench drives vsig (the bridge signal), vcommon (moved on both inputs)
 * and range_src. SETTLE is low unless the bench raises settle_level, which
 * closes the core's own 1 MOhm, and a bench for that mode takes reff out.
