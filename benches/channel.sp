@@ -12,7 +12,7 @@
 .param nominal   = {1m + 2m*rangebit}
 .include field.inc
 
-vsettle   settle_src 0 pwl(0 {vdd} 0.3m {vdd} {0.3m + 10n} 0)
+vsettle   settle_src 0 pwl(0 {vdd} 2m {vdd} {2m + 10n} 0)
 .include clock.inc
 vrange    range_src 0 {rangebit*vdd}
 voffset   offset 0 0

@@ -19,7 +19,7 @@ rpulse    vdd ipg     100meg
 
 * ---------------------------------------------------------------- controls
 .include clock.inc
-vsettle   settle_src 0 pwl(0 {vdd} 0.3m {vdd} {0.3m + 10n} 0)
+vsettle   settle_src 0 pwl(0 {vdd} 2m {vdd} {2m + 10n} 0)
 
 .include core_integrator.inc
 

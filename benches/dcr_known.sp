@@ -5,9 +5,9 @@
 
 * The source follows VCM and steps to +25 mV once SETTLE has fallen.
 ecommon   vcm_copy 0 vcm 0 1
-vfilter   vfilt_src vcm_copy pwl(0 0 0.5m 0 0.51m 25m {tfirst + window + 5m} 25m
+vfilter   vfilt_src vcm_copy pwl(0 0 2.5m 0 2.51m 25m {tfirst + window + 5m} 25m
 +                                {tfirst + window + 6m} -25m)
-vsettle   settle_src 0 pwl(0 {vdd} 0.3m {vdd} {0.3m + 10n} 0)
+vsettle   settle_src 0 pwl(0 {vdd} 2m {vdd} {2m + 10n} 0)
 vclock    clk_src 0 0
 
 * The T-switch stays open, so only the ideal resistor carries charge.

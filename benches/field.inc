@@ -13,8 +13,8 @@
 .param slow      = {1.25*nominal/slope}
 .param fast      = {2.5*nominal/slope}
 .param tooth     = {1.5*nominal/slope}
-.param tslow     = 1.5m
-.param tfast     = 10m
+.param tslow     = 2.5m
+.param tfast     = 11m
 .param tsine     = 15.25m
 .param tstop     = 35.5m
 .param tslowend  = {tslow + 8.1m}

@@ -5,7 +5,7 @@
 
 * The filter output sits at VCM, so only leakage and injection remain.
 ecommon   vfilt_src 0 vcm 0 1
-vsettle   settle_src 0 pwl(0 {vdd} 0.3m {vdd} {0.3m + 10n} 0)
+vsettle   settle_src 0 pwl(0 {vdd} 2m {vdd} {2m + 10n} 0)
 vclock    clk_src 0 0
 
 .control

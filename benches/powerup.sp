@@ -13,7 +13,7 @@
 .param nominal   = 1m
 .include field.inc
 
-vsettle   settle_src 0 pwl(0 0 200u 0 {200u + 10n} {vdd} 1.2m {vdd} {1.2m + 10n} 0)
+vsettle   settle_src 0 pwl(0 0 200u 0 {200u + 10n} {vdd} 2.2m {vdd} {2.2m + 10n} 0)
 .include clock.inc
 vrange    range_src 0 0
 voffset   offset 0 0

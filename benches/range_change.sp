@@ -16,7 +16,7 @@
 .param nominal   = {1m + 2m*after}
 .include field.inc
 
-vsettle   settle_src 0 pwl(0 {vdd} 1.2m {vdd} {1.2m + 10n} 0)
+vsettle   settle_src 0 pwl(0 {vdd} 2.2m {vdd} {2.2m + 10n} 0)
 .include clock.inc
 vrange    range_src 0 pwl(0 {before*vdd} 0.2m {before*vdd} {0.2m + 10n} {after*vdd})
 voffset   offset 0 pwl(0 0 20u 0 21u {25m*direction})

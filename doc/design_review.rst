@@ -544,3 +544,285 @@ of 1522fb6 (extracted).
      - Serious
      - Caught by LVS.
      - Planted fault ``s2_well_tie_missing`` in ``servo_core.toml``.
+
+8. Review of the guarded channel
+================================
+
+The guarded channel (thresholds centred on vfilt, 5 V PMOS on the summing
+nodes, buffered VCM, single-stage integrator, drawn servo core) was read as
+netlists and run at all three corners on cases that the benches did not
+hold: slow teeth, an overload, a wheel starting from rest and SETTLE from a
+rail. Four findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The comparator compared vamp with vfilt plus and minus 200 mV, so
+       the channel saw vamp high-passed at the filter's 4.8 Hz, while the
+       servo's own corner is 0.41 Hz (1 mV range) and 0.14 Hz (3 mV range)
+       at tt. A 1.5x tooth in the 1 mV range gave no edge at 2 and 3 Hz
+       at tt, none at 3 Hz at fast_hot and none at 2 Hz at slow_cold, and
+       a 5 Hz tooth read its trip point about 33 % high. The reference
+       must still follow the baseline error that the servo builds while
+       it holds an offset (54 to 132 mV at fast_hot over 2 to 5 s) and a
+       wheel that starts from rest on a gap.
+     - Serious
+     - A reference centred on the mid level between vamp's last peak and
+       last trough, each held on 20 pF, re-armed on OUT's edges, limited to
+       vfilt plus and minus 200 mV and cleared by SETTLE (section 9). Its
+       first cut meets the 2 Hz, overload and restart rows in the runs
+       named there, but the channel then simulates about four times
+       slower and CI would take about an hour, so it is not yet in the
+       channel and the 2 Hz rows stay open.
+     - Rows ``slow_*`` (2 Hz tooth, both ranges, edges per period and
+       trip amplitude), open in ``signoff/pending``; ``restart_*``; the
+       trip, trip_offset and channel rows.
+   * - G2
+     - tt, 1 mV range, a 1 kHz tooth at 20x for 10 ms and then 1.5x: 45
+       teeth were missed (the overload bench on the guarded channel gave
+       no edge in any of the 19 periods read). vamp clips at both rails,
+       and aa_filter's SETTLE bypass, a low-Vt PMOS with zero gate drive
+       once vamp sits at VDD, charged C_f until vfilt had moved by
+       hundreds of millivolts.
+     - Serious
+     - Each side of the bypass is two devices in series whose middle node
+       is clamped to the far rail while SETTLE is low, so the device next
+       to vfilt keeps its gate beyond its source at either rail of vamp.
+       With vamp at a rail it now puts under 0.9 pA into C_f at fast_hot
+       (up to 0.8 uA before). The new reference keeps the overload from
+       leaving a lopsided centre.
+     - Rows ``overload_*``; design note on the filter bypass.
+   * - G3
+     - The benches held SETTLE for 0.3 ms while the datasheet asked for
+       at least 1 ms. At slow_cold in the 3 mV range, with the 25 mV step
+       of trip_offset, vamp was still 109 mV off VCM when SETTLE ended.
+       From vint at the upper rail the reset one-shot opens the
+       amplifier's loop while the servo resistor stays closed, so vint
+       runs to the lower rail during the reset and vamp reaches 10 mV of
+       VCM only about 1.2 ms after SETTLE rises (slow_cold, 3 mV range).
+     - Moderate
+     - The datasheet's shortest SETTLE is 2 ms, and every bench holds
+       SETTLE for 2 ms.
+     - Rows ``settle_off*`` and ``upper_rail_settled_*``; design note on
+       the SETTLE minimum.
+   * - G4
+     - No bench started SETTLE from the upper rail.
+     - Moderate
+     - Bench ``upper_rail``: vamp and vint start at VDD with SETTLE low,
+       then SETTLE for 2 ms and the channel bench's field.
+     - Rows ``upper_rail_*``.
+
+9. Review of the threshold-reference plan
+=========================================
+
+The plan for G1 first centred the thresholds on the mean of two peak
+followers whose held values drooped toward their mean with a 4 s time
+constant. It was given, with the requirements only, to a reviewer who had
+no part in it. The reviewer worked cases on a behavioural emulation of the
+loop (the sampled servo, aa_filter as a limited gm-C, vamp's clip levels,
+the reference and the comparator) and with two small ngspice runs of
+device figures at slow_cold. Its findings P1 to P10 follow with the fixes
+that the first cut of the reference carries. That cut (peak_ref,
+peak_droop and a second threshold_ref on vfilt) is kept on the branch
+``threshold-centre`` and is not in the channel that CI signs off, for the
+reason given after the tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A wheel at rest on a gap for 1 s, then to 200 Hz in 0.5 s (1 mV
+       range): the servo takes the 300 mV jump of the mean back out at
+       about 0.77 V/s, and the held peak can only follow it down by droop.
+       The centre sat 90 mV above the tooth's middle, and 17 to 288 teeth
+       were lost over R_eff and droop constant. Following 0.77 V/s by
+       droop would move the 2 Hz trip by about 45 %.
+     - Serious
+     - The peak is re-armed at each rising edge of OUT and the trough at
+       each falling edge, so each holds the extreme of the current half
+       cycle. The reviewer's own proposal, thresholds at the trough plus
+       400 mV and the peak minus 400 mV, was not taken, because the
+       switching level of a tooth would then move with its amplitude.
+     - Rows ``restart_*`` at every corner.
+   * - P2
+     - With the first plan the trip bench's triangle from rest tripped at
+       vamp 400 mV above rest, and the falling trip read at the peak minus
+       400 mV, which fails the trip rows; the model would compare the
+       transistors with a reference that it does not hold.
+     - Serious
+     - Peak and trough follow vamp only inside vfilt plus and minus
+       200 mV, so on teeth above about 10 Hz (the 500 Hz trip triangle,
+       the 1 kHz channel field) they sit at the window's edges and the
+       thresholds are those of the guarded channel. The trip benches read
+       the last of four triangle periods. The model of the channel comes
+       later and must hold the reference's states.
+     - Trip, trip_offset, trip_lead and channel rows; pending ``model``.
+   * - P3
+     - The first tooth after SETTLE, starting on its mean, gave no edge in
+       its first period, so a channel bench counting from the first tooth
+       reads 19.
+     - Serious
+     - The benches' tooth windows follow the triangles or start on the
+       resetting half-cycle. The window limits the first excursion's
+       effect (Q1). The datasheet states the first tooth's behaviour.
+     - Channel, upper_rail and tooth_2hz rows.
+   * - P4
+     - A 25 mV step while running blinded the first plan's channel until
+       5.8 to 8.4 s, and a 4 V spike of 0.3 to 1 ms cost 82 to 458
+       periods.
+     - Moderate
+     - Re-arm on the edges and the window: in emulation the step's edges
+       return at 2.8 s, when vamp leaves the rail, and spikes of 0.05 to
+       1 ms cost no period.
+     - Emulation; sweeps on the model.
+   * - P5
+     - Followers of 0.3 to 1.5 V do not fit standard-Vt pairs at 1.62 V
+       (Vsg of pfet_01v8 is 1.02 V at slow_cold and 100 nA).
+     - Moderate
+     - The window keeps the held nodes within vfilt plus and minus
+       200 mV, about 0.5 to 1.3 V. peak_ref's pairs use low-Vt devices
+       where the range needs them.
+     - tooth_2hz, overload and restart rows at slow_cold.
+   * - P6
+     - Inverter-delay phases for the droop's switched capacitor can
+       overlap, and 1 ns of overlap already doubles the droop.
+     - Moderate
+     - peak_droop makes its phases with a cross-coupled non-overlap
+       generator.
+     - The droop's own runs at the three corners.
+   * - P7
+     - After an overload the peak and trough sit at vamp's clip levels,
+       whose mean is VDD/2, 90 mV from VCM at slow_cold and fast_hot, and
+       with a 9 mV comparator offset 1360 periods were lost.
+     - Moderate
+     - The window: the held nodes cannot leave vfilt plus and minus
+       200 mV, and vfilt stays near VCM through a 10 ms overload.
+     - Rows ``overload_*``.
+   * - P8
+     - The droop's effect on the 2 Hz trip always raises it, and the
+       servo's peaking at 2 Hz (up to 1.12 times) was not budgeted.
+     - Minor
+     - Both are in the emulated 2 Hz trip amplitude, -8.4 % to +2.3 % of
+       nominal.
+     - Rows ``slow_trip_*``.
+   * - P9
+     - Leakage in the same direction on both held nodes shifts the
+       centre by the leakage times the droop's 200 GOhm, 40 mV per 0.2 pA.
+     - Minor
+     - Measured at fast_hot on the drawn devices (Q4).
+     - peak_ref's runs at fast_hot.
+   * - P10
+     - A minimum transmission gate at 0.9 V at slow_cold is about 3 MOhm,
+       so clearing 20 pF takes about 60 us per time constant.
+     - Minor
+     - The clear and re-arm switch is sized for 20 pF at slow_cold.
+     - peak_ref's runs at slow_cold.
+
+The revised plan (re-arm on the edges, the window, a clear on SETTLE and a
+clocked droop toward vamp) was given to a second reviewer who had no part
+in it, with the emulator. That review ran while the first cut of the new
+blocks was drawn. Its findings Q1 to Q5 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - After SETTLE the peak and trough equal vamp, so a first excursion
+       that stays inside the window trips at 1.5 times the threshold: a
+       1 kHz tooth starting on its mean going up at 1.2x or 1.5x lost its
+       first edge. Presetting the peak and trough to the window's edges
+       fixes that case but leaves a stale trough after a rest, and the
+       wheel then lost tooth 2 in emulation.
+     - Serious
+     - Kept as a stated limit. The benches start their teeth on the
+       resetting half-cycle or after the triangles. The datasheet states
+       that the first excursion after SETTLE or after a rest trips at up
+       to 1.5 times the trip point.
+     - README, operation.
+   * - Q2
+     - A re-arm that ties the peak to vamp copies a spike into the held
+       node (588 to 732 mV for a 2 to 5 us pulse), which then costs 132
+       to 222 teeth; a wheel stopped on a tooth for 3 s lost 1 (1 mV) to
+       6 (3 mV range) teeth on restart; SETTLE ending before the supply is
+       up left the nodes at 0 V.
+     - Serious
+     - The re-arm ties the peak to the window's lower edge (the trough to
+       its upper edge), and the gated attack of 5 V/ms brings it back to
+       vamp, never above the window. In emulation spikes then cost no
+       period, and the 2 Hz trip is unchanged. The stop-on-a-tooth
+       restart stays a stated limit, and the datasheet counts SETTLE from
+       VDD at 1.62 V. A clamp that depends on OUT, the reviewer's fix for
+       all three, moves the 2 Hz switching level toward half of nominal,
+       so it was not taken.
+     - Emulation; README, operation.
+   * - Q3
+     - On fast teeth the centre is the window's middle, so peak_ref's
+       centre error and the second threshold_ref's error add to the trip
+       budget, which then exceeds 25 %.
+     - Moderate
+     - Measured: the trip rows run with 16 seeds at every corner with
+       peak_ref and the second threshold_ref in place.
+     - Trip rows under mismatch.
+   * - Q4
+     - A minimum diffusion leaks 0.28 pA (nfet) or 0.31 pA (pfet) at
+       fast_hot, 56 to 62 mV against the 200 GOhm droop, so the held nodes
+       at rest do not settle on vamp.
+     - Moderate
+     - The held nodes carry as few and as small diffusions as the switches
+       allow; the centre at rest is measured at fast_hot.
+     - peak_ref's runs at fast_hot.
+   * - Q5
+     - An asymmetric tooth (10 to 30 % duty) whose excursion below its
+       mean is smaller than the trip gives no edge from 10 Hz up, as in the
+       guarded channel.
+     - Minor
+     - None in the circuit. The datasheet states that each excursion from
+       the tooth's mean must exceed the trip point.
+     - README, operation.
+
+In the channel at tt, with the revised re-arm, the first cut gave one
+rising edge in every period of the 2 Hz tooth in both ranges, with trip
+amplitudes of 0.965 and -0.963 mV (1 mV range) and 3.036 and -3.014 mV
+(3 mV range), and read 0.974 and -0.970 mV and 3.061 and -3.021 mV at
+slow_cold and 0.970 and -0.973 mV and 3.026 and -3.021 mV at fast_hot. Every period after the 20x overload gave one edge at tt,
+slow_cold and fast_hot, and the wheel from rest gave exactly one edge in
+each of teeth 2 to 50 at all three corners. The channel bench met its rows
+at all three corners, with the delay figure up from 6.6 to 9.8 us at tt
+and from 7.9 to 13.0 us at slow_cold. That rise is mostly in the reading:
+the peak overshoots the window by 8 to 10 mV (the 5 V/ms attack times the
+gate comparator's delay) and the trough by 0 to 10 mV, so the centre sits
+0.6 mV above vfilt on the slow triangle and 3 to 6 mV above it on the fast
+triangle and the tooth, and the two-slope reading takes that difference
+for lag. The trip rows under mismatch were not run with the reference in
+place, so Q3 is not closed.
+
+The reference is not in the channel because of its simulation time. A
+nominal trip run at tt took 76 s without it, 208 s with peak_ref alone and
+334 s with peak_ref and peak_droop: 14102 time steps against 8494 for the
+1 mV range, and about twice the time a step. The droop's clock edges add
+most of the extra steps, and the six high-gain stages on the held nodes
+most of the time a step. With 48 mismatch samples of the trip bench and
+the 300-period lead run, CI would take about an hour against its aim of
+30 minutes, and the lead run would pass its 40-minute limit. The
+reference must first simulate faster, for example with a droop that
+switches on the servo pulse's own edges and fewer high-gain stages.
+

@@ -208,18 +208,47 @@ C {lab_pin.sym} 4680 -100 0 0 {name=l116 lab=SETTLE}
 C {lab_pin.sym} 4720 -70 0 1 {name=l117 lab=settle_n}
 C {lab_pin.sym} 4720 -100 0 1 {name=l118 lab=VDD}
 T {SETTLE inverter} 4870 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4700 100 0 0 {name=M26 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4720 70 0 1 {name=l119 lab=OUT}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 100 0 0 {name=M26 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4720 70 0 1 {name=l119 lab=middle_n}
 C {lab_pin.sym} 4680 100 0 0 {name=l120 lab=SETTLE}
 C {lab_pin.sym} 4720 130 0 1 {name=l121 lab=IN}
 C {lab_pin.sym} 4720 100 0 1 {name=l122 lab=VSS}
-T {bypass, n side} 4870 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4700 300 0 0 {name=M27 L=0.35 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4720 270 0 1 {name=l123 lab=OUT}
-C {lab_pin.sym} 4680 300 0 0 {name=l124 lab=settle_n}
-C {lab_pin.sym} 4720 330 0 1 {name=l125 lab=IN}
-C {lab_pin.sym} 4720 300 0 1 {name=l126 lab=VDD}
-T {bypass, p side, low Vt} 4870 290 0 0 0.2 0.2 {}
+T {bypass, n side, IN half, twice W for two in series} 4870 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 300 0 0 {name=M28 L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4720 270 0 1 {name=l131 lab=OUT}
+C {lab_pin.sym} 4680 300 0 0 {name=l132 lab=SETTLE}
+C {lab_pin.sym} 4720 330 0 1 {name=l133 lab=middle_n}
+C {lab_pin.sym} 4720 300 0 1 {name=l134 lab=VSS}
+T {bypass, n side, OUT half, gate 0.5 V or more below OUT when off} 4870 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4700 500 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4720 470 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 4680 500 0 0 {name=l136 lab=SETTLE}
+C {lab_pin.sym} 4720 530 0 1 {name=l137 lab=middle_n}
+C {lab_pin.sym} 4720 500 0 1 {name=l138 lab=VDD}
+T {middle_n to VDD when off, minimum} 4870 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4700 700 0 0 {name=M27 L=0.35 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4720 670 0 1 {name=l123 lab=IN}
+C {lab_pin.sym} 4680 700 0 0 {name=l124 lab=settle_n}
+C {lab_pin.sym} 4720 730 0 1 {name=l125 lab=middle_p}
+C {lab_pin.sym} 4720 700 0 1 {name=l126 lab=VDD}
+T {bypass, p side, IN half, low Vt for mid-range at slow_cold, W as M26} 4870 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4700 900 0 0 {name=M29 L=0.35 W=6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4720 870 0 1 {name=l139 lab=middle_p}
+C {lab_pin.sym} 4680 900 0 0 {name=l140 lab=settle_n}
+C {lab_pin.sym} 4720 930 0 1 {name=l141 lab=OUT}
+C {lab_pin.sym} 4720 900 0 1 {name=l142 lab=VDD}
+T {bypass, p side, OUT half, gate 0.3 V or more above OUT when off} 4870 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 1100 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4720 1070 0 1 {name=l143 lab=middle_p}
+C {lab_pin.sym} 4680 1100 0 0 {name=l144 lab=settle_n}
+C {lab_pin.sym} 4720 1130 0 1 {name=l145 lab=VSS}
+C {lab_pin.sym} 4720 1100 0 1 {name=l146 lab=VSS}
+T {middle_p to VSS when off, minimum} 4870 1090 0 0 0.2 0.2 {}
+T {With SETTLE low, M30 and M31 pull the middle nodes to the far rail, so the
+OUT halves stay off with their gates beyond their sources even when IN clips
+at a rail. A clipped IN then leaks into the clamps, up to 1.3 uA at fast_hot,
+and not into C_f. M28 and M29 have two fingers with OUT on the shared drain,
+which keeps the junction leakage on OUT below that of the single 3 um pair.} 4660 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2500 100 0 0 {name=D1 model=model__parasitic__diode_ps2nw area=120 perim=44 spiceprefix=""}
 C {lab_pin.sym} 2500 70 0 1 {name=l127 lab=zr}
 C {lab_pin.sym} 2500 130 0 1 {name=l128 lab=VSS}

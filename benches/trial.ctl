@@ -1,0 +1,20 @@
+* ============================================================================
+* trial.ctl   one tooth run of trial_rates.sp
+* ============================================================================
+* The deck sets rate (Hz), times (tooth over trip point), count (periods)
+* and stem.
+
+alterparam rate = $rate
+alterparam times = $times
+reset
+let step = 0.005/$rate
+let stop = 2.5e-3 + $count/$rate + 1e-4
+tran $&step $&stop 0 $&step
+set bounds = ( )
+let k = 0
+while k <= $count
+  let bound = 2.5e-3 + k/$rate
+  set bounds = ( $bounds $&bound )
+  let k = k + 1
+end
+.include teeth.ctl

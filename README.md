@@ -143,27 +143,49 @@ when it falls through the negative one. The comparator compares vamp with
 vfilt plus or minus 200 mV, where vfilt is the servo's 5 Hz filtered
 baseline and 200 mV is two ninths of the ladder's VCM tap, so the trip
 points are a ratio of resistors and capacitors and follow any slow drift
-of vamp's baseline. For a tooth at frequency f the threshold is raised by
-1/|H| with H = jf/f_c / (1 + jf/f_c) and f_c near 5 Hz, under 1 % above
-35 Hz.
+of vamp's baseline. The same filter sets the channel's low corner: a tooth
+at frequency f sees its threshold raised by 1/|H| with H = jf/f_c /
+(1 + jf/f_c) and f_c near 5 Hz, so a 1.5x tooth gives its edges from
+about 5 Hz up, and a 2 Hz tooth gives none.
 
-SETTLE must be asserted only after VDD, REF, VIN and VR are steady, and held
-for at least 1 ms. Its rising edge fires a reset of 0.3 to 0.5 ms that
-returns both amplifier inputs and the driven plates of C2 and C3 to VCM,
-which stores the bridge offset on C1. While SETTLE is 1 the servo resistor
-is held closed and the filter is bypassed, so the servo settles in well
-under a millisecond after the reset. RANGE may change only while SETTLE is
-1, and each RANGE edge fires the reset again.
+The table below gives the tooth rates and cases that the benches run at
+tt, slow_cold and fast_hot, with the figures of a `signoff run
+signoff/tooth_afe.toml` of this change's working tree before its commit.
 
-The servo samples vamp once per clock period through a 5 Hz filter, so a
-tooth rate near a multiple of 50 Hz leaves a small residual alias. The
-filter attenuates a 1 kHz tooth about 200 times before the resistor samples
-it. Tooth rates below about 200 Hz are outside the channel's band.
+| Case | Bench | Result over the three corners |
+|---|---|---|
+| 2 Hz, 1.5x, both ranges, three periods after SETTLE | slow_1mv, slow_3mv | no edge; open in `signoff/pending` |
+| 1 kHz, 1.5x, both ranges, 20 periods after two triangles | channel | 20 edges, delay at most 8.0 us |
+| 1 kHz, 20x for 10 ms, then 1.5x, 1 mV range | overload | exactly one edge in each period from the second |
+| 1 s at rest on a gap, then to 200 Hz in 0.5 s, 1.5x, 1 mV range | restart | exactly one edge in each of teeth 2 to 50 (the run above read two in one tooth at tt at a 100 us time step, a step artifact; the bench now steps at 50 us) |
+| SETTLE from vamp and vint at the upper rail, then the channel's field | upper_rail | vamp within 0.25 mV of VCM at the end of SETTLE; 20 edges, 21 at slow_cold in the 3 mV range (open) |
+| 25 mV stepped in 20 us into the shortest SETTLE | settle_end | vamp within 6.2 mV of VCM at its end |
 
-An offset that arrives while running is first taken up by vint (0.5 V for
-25 mV) and then moves onto C1 through the bias elements over tens of
-seconds at 85 C and far longer cold. While it moves, vamp's baseline sits
-up to about 0.15 V off VCM at fast_hot, which the thresholds follow.
+Runs by hand outside CI (`signoff/user/user.toml`, design note on the
+channel as a user runs it) gave exactly one edge per period at 5, 10, 20
+and 50 Hz and at 5 kHz (1.2x and 1.5x), and on the first tooth after SETTLE
+at 1 kHz, at tt.
+
+SETTLE must be asserted only after VDD has reached 1.62 V and REF, VIN and
+VR are steady, and held for at least 2 ms. Its rising edge fires a reset of
+0.3 to 0.55 ms that returns both amplifier inputs and the driven plates of
+C2 and C3 to VCM, which stores the bridge offset on C1. While SETTLE is 1
+the servo resistor is held closed and the filter is bypassed. During the
+reset the amplifier runs open loop and the servo drives vint toward a
+rail, so from a rail the servo needs about 1.2 ms after SETTLE rises to
+bring vamp within 10 mV of VCM (slow_cold, 3 mV range), and 2 ms leaves
+margin. RANGE may change only while SETTLE is 1, and each RANGE edge fires
+the reset again. OUT keeps its state through SETTLE.
+
+An overload that clips vamp at either rail leaves vfilt near VCM, because
+the filter's bypass stays off at both rails, so OUT gives its edge from the
+second period of a normal tooth on. The servo samples vamp once per clock
+period through the 5 Hz filter, so a tooth rate near a multiple of 50 Hz
+leaves a small residual alias that the thresholds follow. An offset that
+arrives while running is first taken up by vint (0.5 V for 25 mV) and then
+moves onto C1 through the bias elements over tens of seconds at 85 C and
+far longer cold. While vint takes a 25 mV step up, vamp sits at a rail for
+about 2 to 3 s and OUT gives no edge.
 
 ## 5. Commands
 
@@ -189,7 +211,12 @@ The layout picture in `doc/servo_core_layout.png` is remade by
 
 The unmet rows and the parts not built yet are listed in `signoff/pending`,
 each with its figure and reason, and `make test` prints the list. The
-model and the model's circuit fault come later. Two planted faults are in
+model and the model's circuit fault come later. The 2 Hz rows are open:
+the channel's thresholds ride on the 5 Hz filtered baseline, so a 2 Hz
+tooth gives no edge. A reference centred on the tooth's own peak and
+trough meets those rows in simulation and is kept on the branch
+`threshold-centre`, but with it the channel simulates about four times
+slower, which would take CI to about an hour. Two planted faults are in
 `tests/faults/`. The circuit fault ties S2's n-well to VSS in both the
 schematic and the layout, so LVS passes, and must fail the mean-leakage row
 at every corner. The layout fault leaves out the contact that ties S2's
