@@ -813,7 +813,13 @@ gate comparator's delay) and the trough by 0 to 10 mV, so the centre sits
 0.6 mV above vfilt on the slow triangle and 3 to 6 mV above it on the fast
 triangle and the tooth, and the two-slope reading takes that difference
 for lag. The trip rows under mismatch were not run with the reference in
-place, so Q3 is not closed.
+place, so Q3 is not closed. A 16-sample trip run of an earlier netlist of
+the first cut (re-armed to vamp, with a 20 mV kick after each re-arm and
+no droop) read one sample at -3.914 mV in the 3 mV range, outside the
+-3.75 mV limit; it was not investigated. That earlier netlist also gave
+two rising edges in some periods of the 2 Hz tooth at tt: its re-arm tied
+the 20 pF held node to vamp and dumped up to 8 pC into it at each edge.
+Tying to the window's far edge instead removed the doubled edges.
 
 The reference is not in the channel because of its simulation time. A
 nominal trip run at tt took 76 s without it, 208 s with peak_ref alone and
