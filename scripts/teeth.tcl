@@ -4,8 +4,8 @@
 # Usage: tclsh teeth.tcl STEM SUFFIX ...
 # Reads STEM_SUFFIX.txt (time, signal, level, as field.ctl writes them) and
 # STEM_SUFFIX.win (the period boundaries in seconds, rising) from
-# $SIGNOFF_DIR, and prints the number of periods and the fewest and most
-# rising output edges that any one period holds.
+# $SIGNOFF_DIR, and prints the number of periods, the rising output edges
+# in all of them, and the fewest and most that any one period holds.
 
 source [file join [file dirname [file normalize [info script]]] edges.tcl]
 
@@ -58,6 +58,7 @@ proc teeth::report {folder stem suffix} {
     set sorted [lsort -integer $counts]
     return [list \
         "periods_$suffix = [llength $counts]" \
+        "edges_$suffix = [tcl::mathop::+ {*}$counts]" \
         "fewest_$suffix = [lindex $sorted 0]" \
         "most_$suffix = [lindex $sorted end]"]
 }

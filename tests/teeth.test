@@ -58,7 +58,25 @@ test teeth-report-1 {fewest and most, in either order of the periods} -body {
     write_run $folder run_up {0.305 1.205 1.705} 3.2 {0 1 2 3}
     write_run $folder run_down {0.305 0.705 2.505} 3.2 {0 1 2 3}
     list [teeth::report $folder run up] [teeth::report $folder run down]
-} -result {{{periods_up = 3} {fewest_up = 0} {most_up = 2}} {{periods_down = 3} {fewest_down = 0} {most_down = 2}}}
+} -result {{{periods_up = 3} {edges_up = 3} {fewest_up = 0} {most_up = 2}} {{periods_down = 3} {edges_down = 3} {fewest_down = 0} {most_down = 2}}}
+
+test teeth-report-2 {the total leaves out edges before the first boundary and after the last} -body {
+    write_run $folder run_edge {0.105 0.505 0.805 1.805 2.95} 3.2 {0.3 0.7 2.9}
+    teeth::report $folder run edge
+} -result {{periods_edge = 2} {edges_edge = 3} {fewest_edge = 1} {most_edge = 2}}
+
+test teeth-report-3 {twenty periods with the first one missed} -body {
+    set rises {}
+    for {set period 1} {$period < 20} {incr period} {
+        lappend rises [expr {$period * 0.2 + 0.05}]
+    }
+    set bounds {}
+    for {set period 0} {$period <= 20} {incr period} {
+        lappend bounds [expr {$period * 0.2}]
+    }
+    write_run $folder run_first $rises 4.2 $bounds
+    teeth::report $folder run first
+} -result {{periods_first = 20} {edges_first = 19} {fewest_first = 0} {most_first = 1}}
 
 # ---------------------------------------------------------------- bad input
 test teeth-bad-1 {a missing run fails} -body {
