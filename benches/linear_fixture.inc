@@ -41,7 +41,7 @@ vprobe_amp amp_b amp_a dc 0 ac 0
 iprobe_amp 0 amp_b dc 0 ac 0
 cwire_amp amp_b 0 100f
 xthr      vfilt ref_hi ref_cm vth_hi vth_lo ithr vdd 0      threshold_ref
-xcmp      amp_b vth_hi vth_lo out icmp vdd 0               comparator
+xcmp      amp_b vth_hi vth_lo out icmp settle vdd 0        comparator
 cout      out 0 50f
 
 * ---------------------------------------------------------------- operating point aid

@@ -832,3 +832,55 @@ the 300-period lead run, CI would take about an hour against its aim of
 reference must first simulate faster, for example with a droop that
 switches on the servo pulse's own edges and fewer high-gain stages.
 
+
+10. Review of the SETTLE hold
+=============================
+
+The comparator's SETTLE hold (an inverter and a PMOS that hold its second
+stage high, and so OUT low, while SETTLE is 1) was given, with the
+requirements only, to a reviewer who had no part in it. The reviewer ran
+13 small ngspice runs of the comparator alone, with and without the hold,
+at the three corners, with vfilt and the thresholds as behavioural
+stand-ins. The table below gives the fault that led to the hold and the
+reviewer's finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The reset's end kicked vamp past VTH_HI, OUT left SETTLE high, and
+       the first tooth gave no edge.
+     - Serious
+     - A PMOS holds the comparator's second stage high while SETTLE is 1.
+     - Rows ``first_settle_*`` and ``first_powerup_*``.
+   * - H2
+     - SETTLE ending while the wheel turns. The bypass holds vfilt at
+       vamp's value when SETTLE falls, so a release at a tooth's peak or
+       trough centres both thresholds half a tooth away from its mean.
+       In the reviewer's emulation a release at 90 degrees gave no edge
+       in 20 periods, and at 270 degrees one. In the channel at tt in the
+       1 mV range (trial_moving, 1.5x at 1 kHz) a release at the peak gave
+       3 edges in 40 periods and one at the trough gave 1, with edges
+       back after about 38 ms, and a release at the mean 40 of 40.
+     - Serious
+     - None in the comparator, whose hold is not the cause. The datasheet
+       asks that SETTLE end with the wheel at rest. The peak-centred
+       reference of section 9 would centre the thresholds on the tooth.
+     - ``settle_moving_wheel`` in ``signoff/pending``; trial_moving in
+       ``signoff/user``.
+
+The reviewer also ran cases that passed. With SETTLE at 1 and the input
+swept from 0 V to VDD, OUT stayed below 0.1 mV and the held node at least
+1.567 V (ss, 1.62 V). OUT fell 5 to 9 ns after SETTLE rose, and no glitch
+followed SETTLE's fall with the input at 0.9 V. The delay on a 1.4 mV/us
+ramp was 1.5 to 2.9 us rising and 1.6 to 1.8 us falling, the same to four
+digits with and without the hold at ff. The off hold leaked 2.3 pA at ff
+and 85 C, against the stage's 1 uA load, and the supply current moved by
+less than 0.1 nA. The reviewer did not run the whole channel, mismatch,
+or a RANGE edge less than 2 ms before SETTLE falls.

@@ -38,6 +38,6 @@ xrint     cint_plate vint VSS sky130_fd_pr__res_high_po_0p35 l=90
 * Thresholds ride on the filtered baseline, vfilt plus and minus a resistor
 * ratio of REF, so a slow drift of vamp's baseline leaves the trip point.
 xthr      vfilt ref_hi ref_cm vth_hi vth_lo ithr VDD VSS    threshold_ref
-xcmp      vamp vth_hi vth_lo OUT icmp VDD VSS              comparator
+xcmp      vamp vth_hi vth_lo OUT icmp SETTLE VDD VSS       comparator
 
 .ends tooth_afe

@@ -10,6 +10,7 @@ C {ipin.sym} -400 -270 0 0 {name=p2 lab=VTH_HI}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=VTH_LO}
 C {opin.sym} -400 -210 0 0 {name=p4 lab=OUT}
 C {ipin.sym} -400 -180 0 0 {name=p5 lab=IB}
+C {ipin.sym} -400 -165 0 0 {name=p8 lab=SETTLE}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=VSS}
 T {Bias} 0 -60 0 0 0.3 0.3 {}
@@ -155,4 +156,23 @@ C {lab_pin.sym} 2900 70 0 1 {name=l89 lab=tap}
 C {lab_pin.sym} 2900 130 0 1 {name=l90 lab=ref}
 C {lab_pin.sym} 2880 100 0 0 {name=l91 lab=VSS}
 T {About 450 kOhm. With the gate of M5 it slows the threshold step to about 0.1 us, so the kick through M5 stays small.} 2940 90 0 0 0.2 0.2 {}
+T {Settle hold} 500 640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=M23 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 770 0 1 {name=l92 lab=settle_n}
+C {lab_pin.sym} 480 800 0 0 {name=l93 lab=SETTLE}
+C {lab_pin.sym} 520 830 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 520 800 0 1 {name=l95 lab=VSS}
+T {SETTLE inverter, L=0.5 for low leakage} 560 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=M24 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 970 0 1 {name=l96 lab=VDD}
+C {lab_pin.sym} 480 1000 0 0 {name=l97 lab=SETTLE}
+C {lab_pin.sym} 520 1030 0 1 {name=l98 lab=settle_n}
+C {lab_pin.sym} 520 1000 0 1 {name=l99 lab=VDD}
+T {SETTLE inverter} 560 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1200 0 0 {name=M25 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 1170 0 1 {name=l100 lab=VDD}
+C {lab_pin.sym} 480 1200 0 0 {name=l101 lab=settle_n}
+C {lab_pin.sym} 520 1230 0 1 {name=l102 lab=drive}
+C {lab_pin.sym} 520 1200 0 1 {name=l103 lab=VDD}
+T {Holds drive high, and so OUT low, while SETTLE is 1. It fights only M3's 1 uA, so vamp at either rail cannot move OUT. Long L keeps its leakage into drive far below M3's current.} 560 1190 0 0 0.2 0.2 {}
 T {The taps see gates only. A nodeset for the OUT-low state sets amp = 0.4 V (near the tail, a value of 0 fails), drive = VDD, OUT = 0 and ref = tap = VTH_HI. For OUT high it sets amp = VDD, drive = 0, OUT = VDD and ref = tap = VTH_LO.} 0 1600 0 0 0.25 0.25 {}

@@ -24,9 +24,10 @@ through C3 to the amplifier's non-inverting node.
  VIN ── C1a, C1b (RANGE) ──┐ suma ── R_A, reset ── vcm      guard_buf: wells of
  vamp ───── C2 ────────────┴─(-)                             suma and sumb at
                               ota_main ── vamp ──┬── comparator ── OUT   their mean
- VR ──── C1' ──────────────┬─(+)                 │   (mux of vth_hi / vth_lo)
- vint ── C3a, C3b (RANGE) ─┘ sumb ── R_B ── tap  │        ▲
-  ▲                             (divider of vint │   threshold_ref: vfilt +- 200 mV
+ VR ──── C1' ──────────────┬─(+)                 │   (mux of vth_hi / vth_lo,
+ vint ── C3a, C3b (RANGE) ─┘ sumb ── R_B ── tap  │    OUT held low by SETTLE)
+  ▲                                              │        ▲
+  │                             (divider of vint │   threshold_ref: vfilt +- 200 mV
   │                              and vcm)        ▼        │
   └─ ota_integ ◄─ sumi ◄─ S2 ◄─ S1 ◄─ 1 MOhm ◄─ vfilt ◄─ aa_filter (5 Hz)
      C_int 100 pF + 90 kOhm   S3 holds the T-switch middle at vcm
@@ -178,13 +179,16 @@ run named in section 2.
 | 1 kHz, 1.5x, both ranges, 20 periods after two triangles | channel | 20 edges, delay at most 8.0 us |
 | 1 kHz, 20x for 10 ms, then 1.5x, 1 mV range | overload | exactly one edge in each period from the second |
 | 1 s at rest on a gap, then to 200 Hz in 0.5 s, 1.5x, 1 mV range | restart | exactly one edge in each of teeth 2 to 50 |
-| SETTLE from vamp and vint at the upper rail, then the channel's field | upper_rail | vamp within 0.25 mV of VCM at the end of SETTLE; 20 edges, 21 at slow_cold in the 3 mV range (open) |
+| SETTLE from vamp and vint at the upper rail, then the channel's field | upper_rail | vamp within 0.25 mV of VCM at the end of SETTLE; 20 edges |
+| SETTLE raised for 2 ms on a running channel with OUT low, then 1 kHz, 1.5x from its rising half 0.5 ms after SETTLE falls, both ranges | first_settle | 20 edges |
+| Power-up from 0 V in 10 us with V_in 25 mV below V_R, SETTLE for 2 ms from 0.1 ms after VDD is up, then the same tooth, both ranges | first_powerup | 20 edges |
 | 25 mV stepped in 20 us into the shortest SETTLE | settle_end | vamp within 6.2 mV of VCM at its end |
 
 Runs by hand outside CI (`signoff/user/user.toml`, design note on the
 channel as a user runs it) gave exactly one edge per period at 5, 10, 20
-and 50 Hz and at 5 kHz (1.2x and 1.5x), and on the first tooth after SETTLE
-at 1 kHz, at tt.
+and 50 Hz and at 5 kHz (1.2x and 1.5x), after a 20x overload, and on a
+1.5x tooth at 1 kHz starting on its mean going up 0.5 ms after the
+shortest SETTLE (held from the operating point), at tt.
 
 SETTLE must be asserted only after VDD has reached 1.62 V and REF, VIN and
 VR are steady, and held for at least 2 ms. Its rising edge fires a reset of
@@ -194,8 +198,18 @@ the servo resistor is held closed and the filter is bypassed. During the
 reset the amplifier runs open loop and the servo drives vint toward a
 rail, so from a rail the servo needs about 1.2 ms after SETTLE rises to
 bring vamp within 10 mV of VCM (slow_cold, 3 mV range), and 2 ms leaves
-margin. RANGE may change only while SETTLE is 1, and each RANGE edge fires
-the reset again. OUT keeps its state through SETTLE.
+margin. RANGE may change only while SETTLE is 1 and at least 2 ms before
+SETTLE falls, because each RANGE edge fires the reset again.
+
+While SETTLE is 1 the comparator's second stage is held high, so OUT is
+low, the state of a gap, whatever the reset does to vamp. When SETTLE
+falls, vamp is within 10 mV of VCM and about 200 mV below the upper
+threshold, so OUT stays low and the first rising half of a tooth gives the
+first rising edge. The wheel should be at rest when SETTLE ends. The
+bypass leaves vfilt, the centre of both thresholds, at vamp's value when
+SETTLE falls, so a SETTLE that ends at a tooth's peak or trough while the
+wheel turns at 1 kHz costs about 40 ms without edges (trial_moving at tt,
+open in `signoff/pending`). One that ends at the tooth's mean costs none.
 
 An overload that clips vamp at either rail leaves vfilt near VCM, because
 the filter's bypass stays off at both rails, so OUT gives its edge from the
@@ -236,7 +250,10 @@ the channel's thresholds ride on the 5 Hz filtered baseline, so a 2 Hz
 tooth gives no edge. A reference centred on the tooth's own peak and
 trough meets those rows in simulation and is kept on the branch
 `threshold-centre`, but with it the channel simulates about four times
-slower, which would take CI to about an hour. Two planted faults are in
+slower, which would take CI to about an hour. The same filtered baseline
+leaves the channel blind for about 40 ms when SETTLE ends at a tooth's
+peak or trough while the wheel turns, which is open as
+`settle_moving_wheel`. Two planted faults are in
 `tests/faults/`. The circuit fault ties S2's n-well to VSS in both the
 schematic and the layout, so LVS passes, and must fail the mean-leakage row
 at every corner. The layout fault leaves out the contact that ties S2's
