@@ -38,22 +38,22 @@ through C3 to the amplifier's non-inverting node.
 ## 2. Results
 
 <!-- results begin: written by scripts/results_table.tcl -->
-The table below was written from the sign-off run (signoff run signoff/tooth_afe.toml) that .ci/run made on a clean clone of commit abc4f8b on 2026-12-21, at tt, slow_cold and fast_hot with 16 mismatch samples on the trip and rest rows; Worst is the worst figure over the corners and samples that ran. The column servo_core says extracted where the row's bench holds the drawn core, which is then simulated from its capacitance extraction; the other blocks are simulated from their schematics, which the Status column calls the schematic. That .ci/run took 1720 s on 8 cores, against an aim of 30 minutes.
+The table below was written from the sign-off run (signoff run signoff/tooth_afe.toml) that .ci/run made on a clean clone of commit ecaefdc on 2026-12-21, at tt, slow_cold and fast_hot with 16 mismatch samples on the trip and rest rows; Worst is the worst figure over the corners and samples that ran. The column servo_core says extracted where the row's bench holds the drawn core, which is then simulated from its capacitance extraction; the other blocks are simulated from their schematics, which the Status column calls the schematic. That .ci/run took 1190 s on 8 cores, against an aim of 30 minutes.
 
 | Row | Limit | Worst | Where | servo_core | Status |
 |---|---|---|---|---|---|
-| rising trip point, 1 mV range, before trim; transistors, core extracted once drawn | at least 0.75, at most 1.25 mV | 1.0738 | slow_cold sample 13 | extracted | met on the schematic |
-| falling trip point, 1 mV range, before trim; transistors, core extracted once drawn | at least -1.25, at most -0.75 mV | -1.0579 | slow_cold sample 14 | extracted | met on the schematic |
-| rising trip point, 3 mV range, before trim; transistors, core extracted once drawn | at least 2.25, at most 3.75 mV | 3.2052 | slow_cold sample 13 | extracted | met on the schematic |
-| falling trip point, 3 mV range, before trim; transistors, core extracted once drawn | at least -3.75, at most -2.25 mV | -3.1401 | slow_cold sample 14 | extracted | met on the schematic |
-| rising trip point, 1 mV range, V_in 25 mV above V_R; transistors | at least 0.75, at most 1.25 mV | 1.0318 | slow_cold | extracted | met on the schematic |
-| falling trip point, 1 mV range, V_in 25 mV above V_R; transistors | at least -1.25, at most -0.75 mV | -1.0363 | fast_hot | extracted | met on the schematic |
-| rising trip point, 1 mV range, V_in 25 mV below V_R; transistors | at least 0.75, at most 1.25 mV | 1.0311 | slow_cold | extracted | met on the schematic |
-| falling trip point, 1 mV range, V_in 25 mV below V_R; transistors | at least -1.25, at most -0.75 mV | -1.0426 | slow_cold | extracted | met on the schematic |
-| rising trip point, 3 mV range, V_in 25 mV above V_R; transistors | at least 2.25, at most 3.75 mV | 3.0751 | slow_cold | extracted | met on the schematic |
-| falling trip point, 3 mV range, V_in 25 mV above V_R; transistors | at least -3.75, at most -2.25 mV | -3.0766 | fast_hot | extracted | met on the schematic |
-| rising trip point, 3 mV range, V_in 25 mV below V_R; transistors | at least 2.25, at most 3.75 mV | 3.077 | slow_cold | extracted | met on the schematic |
-| falling trip point, 3 mV range, V_in 25 mV below V_R; transistors | at least -3.75, at most -2.25 mV | -3.0734 | slow_cold | extracted | met on the schematic |
+| rising trip point, 1 mV range, before trim; transistors, core extracted once drawn | at least 0.75, at most 1.25 mV | 1.0745 | slow_cold sample 13 | extracted | met on the schematic |
+| falling trip point, 1 mV range, before trim; transistors, core extracted once drawn | at least -1.25, at most -0.75 mV | -1.0544 | slow_cold sample 14 | extracted | met on the schematic |
+| rising trip point, 3 mV range, before trim; transistors, core extracted once drawn | at least 2.25, at most 3.75 mV | 3.2063 | slow_cold sample 13 | extracted | met on the schematic |
+| falling trip point, 3 mV range, before trim; transistors, core extracted once drawn | at least -3.75, at most -2.25 mV | -3.1374 | slow_cold sample 14 | extracted | met on the schematic |
+| rising trip point, 1 mV range, V_in 25 mV above V_R; transistors | at least 0.75, at most 1.25 mV | 1.03 | slow_cold | extracted | met on the schematic |
+| falling trip point, 1 mV range, V_in 25 mV above V_R; transistors | at least -1.25, at most -0.75 mV | -1.0435 | fast_hot | extracted | met on the schematic |
+| rising trip point, 1 mV range, V_in 25 mV below V_R; transistors | at least 0.75, at most 1.25 mV | 1.0316 | slow_cold | extracted | met on the schematic |
+| falling trip point, 1 mV range, V_in 25 mV below V_R; transistors | at least -1.25, at most -0.75 mV | -1.0319 | slow_cold | extracted | met on the schematic |
+| rising trip point, 3 mV range, V_in 25 mV above V_R; transistors | at least 2.25, at most 3.75 mV | 3.076 | slow_cold | extracted | met on the schematic |
+| falling trip point, 3 mV range, V_in 25 mV above V_R; transistors | at least -3.75, at most -2.25 mV | -3.0751 | slow_cold | extracted | met on the schematic |
+| rising trip point, 3 mV range, V_in 25 mV below V_R; transistors | at least 2.25, at most 3.75 mV | 3.074 | slow_cold | extracted | met on the schematic |
+| falling trip point, 3 mV range, V_in 25 mV below V_R; transistors | at least -3.75, at most -2.25 mV | -3.0753 | slow_cold | extracted | met on the schematic |
 | effective resistance with +25 mV across it; transistors, core extracted once drawn | at least 15 GOhm | 43.321 | tt | extracted | met on the schematic |
 | effective resistance with -25 mV across it; transistors, core extracted once drawn | at least 15 GOhm | 34.285 | tt | extracted | met on the schematic |
 | magnitude of the mean current into the integrator summing node over whole clock periods, 0 V across the resistor; transistors, core extracted once drawn | at most 0.25 pA | 0.083128 | fast_hot temp=85 | extracted | met on the schematic |
@@ -64,12 +64,12 @@ The table below was written from the sign-off run (signoff run signoff/tooth_afe
 | input-referred noise 1 Hz to 10 kHz, 3 mV range; .noise estimate with the resistor at its effective value; schematic | at most 30 uVrms | 11.72 | fast_hot | extracted | met on the schematic |
 | rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 1 mV range; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
 | rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 3 mV range; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
-| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 1 mV range; transistors | at most 20 us | 6.37 | tt | extracted | met on the schematic |
-| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 3 mV range; transistors | at most 20 us | 6.253 | tt | extracted | met on the schematic |
+| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 1 mV range; transistors | at most 20 us | 6.613 | tt | extracted | met on the schematic |
+| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 3 mV range; transistors | at most 20 us | 6.625 | tt | extracted | met on the schematic |
 | rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 1 mV range; transistors, core extracted once drawn | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
 | rising edges for 20 periods of a 1 kHz tooth field at 1.5 times the trip point, 3 mV range; transistors, core extracted once drawn | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
-| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 1 mV range; transistors, core extracted once drawn | at most 20 us | 7.992 | slow_cold | extracted | met on the schematic |
-| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 3 mV range; transistors, core extracted once drawn | at most 20 us | 7.497 | slow_cold | extracted | met on the schematic |
+| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 1 mV range; transistors, core extracted once drawn | at most 20 us | 7.666 | slow_cold | extracted | met on the schematic |
+| longest delay from the field crossing the channel's own trip level, measured in the same run, to the output edge, 3 mV range; transistors, core extracted once drawn | at most 20 us | 7.502 | slow_cold | extracted | met on the schematic |
 | mean current from VDD and REF over whole clock periods, bridge excluded, taken from a transient; transistors | at most 60 uA | 44.031 | tt | extracted | met on the schematic |
 | phase margin of the amplifier loop with its real loads, 1 mV range; transistors | at least 60 deg | 88.055 | fast_hot | extracted | met on the schematic |
 | phase margin of the amplifier loop with its real loads, 3 mV range; transistors | at least 60 deg | 87.866 | fast_hot | extracted | met on the schematic |
@@ -80,37 +80,41 @@ The table below was written from the sign-off run (signoff run signoff/tooth_afe
 | bias current 100 us after a 10 ms supply ramp, as a share of its settled value; transistors | at least 0.9, at most 1.1  | 1 | tt | not in the bench | met on the schematic |
 | magnitude of the model's trip point error against the transistors, 1 mV range | at most 5 % |  |  | no bench yet | not measured |
 | magnitude of the model's trip point error against the transistors, 3 mV range | at most 5 % |  |  | no bench yet | not measured |
-| change of the positive trip point, 3 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | -0.26196 | fast_hot | extracted | met on the schematic |
-| change of the negative trip point, 3 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | 0.15671 | fast_hot | extracted | met on the schematic |
-| change of the positive trip point, 1 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | 0.10486 | slow_cold | extracted | met on the schematic |
-| change of the negative trip point, 1 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | 0.072738 | fast_hot | extracted | met on the schematic |
+| change of the positive trip point, 3 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | 0.21812 | fast_hot | extracted | met on the schematic |
+| change of the negative trip point, 3 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | -0.17423 | fast_hot | extracted | met on the schematic |
+| change of the positive trip point, 1 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | -0.24642 | slow_cold | extracted | met on the schematic |
+| change of the negative trip point, 1 mV range, between 20 clock periods of lead-in and three servo time constants; transistors | at least -2, at most 2 % | 0.28185 | slow_cold | extracted | met on the schematic |
 | fewest rising edges in any tooth from the second on, 1 mV range, wheel at rest on a gap for 1 s and then accelerating to 200 Hz in 0.5 s at 1.5x; transistors | at least 1  | 1 | tt | extracted | met on the schematic |
 | most rising edges in any tooth from the second on, 1 mV range, wheel at rest on a gap for 1 s and then accelerating to 200 Hz in 0.5 s at 1.5x; transistors | at most 1  | 1 | tt | extracted | met on the schematic |
 | fewest rising edges in any of three periods of a 1.5x tooth at 2 Hz after SETTLE, 1 mV range; transistors | at least 1  | 0 | tt | extracted | missed on the schematic |
 | most rising edges in any of three periods of a 1.5x tooth at 2 Hz after SETTLE, 1 mV range; transistors | at most 1  | 0 | tt | extracted | met on the schematic |
 | fewest rising edges in any of three periods of a 1.5x tooth at 2 Hz after SETTLE, 3 mV range; transistors | at least 1  | 0 | tt | extracted | missed on the schematic |
 | most rising edges in any of three periods of a 1.5x tooth at 2 Hz after SETTLE, 3 mV range; transistors | at most 1  | 0 | tt | extracted | met on the schematic |
-| rising trip amplitude read on the third period of a 2 Hz tooth, 1 mV range; transistors | at least 0.75, at most 1.25 mV | 6.5979 | fast_hot | extracted | missed on the schematic |
-| falling trip amplitude read on the third period of a 2 Hz tooth, 1 mV range; transistors | at least -1.25, at most -0.75 mV | -8.4901 | fast_hot | extracted | missed on the schematic |
-| rising trip amplitude read on the third period of a 2 Hz tooth, 3 mV range; transistors | at least 2.25, at most 3.75 mV | 28.369 | fast_hot | extracted | missed on the schematic |
-| falling trip amplitude read on the third period of a 2 Hz tooth, 3 mV range; transistors | at least -3.75, at most -2.25 mV | -21.634 | fast_hot | extracted | missed on the schematic |
-| vint minus VCM at the true operating point with SETTLE asserted, no operating-point aid, 1 mV range; transistors | at least -0.1, at most 0.1 V | -0.025511 | fast_hot sample 5 | extracted | met on the schematic |
-| vint minus VCM at the true operating point with SETTLE asserted, no operating-point aid, 3 mV range; transistors | at least -0.1, at most 0.1 V | -0.07617 | fast_hot sample 5 | extracted | met on the schematic |
-| magnitude of the step of vamp's baseline across one servo pulse at a tooth peak, 1.5x tooth at 1 kHz, 1 mV range; transistors | at most 2 mV | 0.3027 | fast_hot | extracted | met on the schematic |
-| magnitude of the step of vamp's baseline across one servo pulse at a tooth peak, 1.5x tooth at 1 kHz, 3 mV range; transistors | at most 2 mV | 0.1121 | fast_hot | extracted | met on the schematic |
+| rising trip amplitude read on the third period of a 2 Hz tooth, 1 mV range; transistors | at least 0.75, at most 1.25 mV | 6.6144 | fast_hot | extracted | missed on the schematic |
+| falling trip amplitude read on the third period of a 2 Hz tooth, 1 mV range; transistors | at least -1.25, at most -0.75 mV | -8.4679 | fast_hot | extracted | missed on the schematic |
+| rising trip amplitude read on the third period of a 2 Hz tooth, 3 mV range; transistors | at least 2.25, at most 3.75 mV | 28.307 | fast_hot | extracted | missed on the schematic |
+| falling trip amplitude read on the third period of a 2 Hz tooth, 3 mV range; transistors | at least -3.75, at most -2.25 mV | -21.647 | fast_hot | extracted | missed on the schematic |
+| vint minus VCM at the true operating point with SETTLE asserted, no operating-point aid, 1 mV range; transistors | at least -0.1, at most 0.1 V | -0.025521 | fast_hot sample 5 | extracted | met on the schematic |
+| vint minus VCM at the true operating point with SETTLE asserted, no operating-point aid, 3 mV range; transistors | at least -0.1, at most 0.1 V | -0.076101 | fast_hot sample 5 | extracted | met on the schematic |
+| magnitude of the step of vamp's baseline across one servo pulse at a tooth peak, 1.5x tooth at 1 kHz, 1 mV range; transistors | at most 2 mV | 0.2058 | tt | extracted | met on the schematic |
+| magnitude of the step of vamp's baseline across one servo pulse at a tooth peak, 1.5x tooth at 1 kHz, 3 mV range; transistors | at most 2 mV | 0.0683 | fast_hot | extracted | met on the schematic |
 | fewest rising edges in any period of a 1.5x tooth at 1 kHz from its second period on, after 10 ms at 20x, 1 mV range; transistors | at least 1  | 1 | tt | extracted | met on the schematic |
 | most rising edges in any period of a 1.5x tooth at 1 kHz from its second period on, after 10 ms at 20x, 1 mV range; transistors | at most 1  | 1 | tt | extracted | met on the schematic |
 | vamp minus VCM at the end of the shortest SETTLE (2 ms), V_in 25 mV above V_R stepped in 20 us after its start, 1 mV range; transistors | at least -10, at most 10 mV | -6.127 | slow_cold | extracted | met on the schematic |
-| vamp minus VCM at the end of the shortest SETTLE (2 ms), V_in 25 mV below V_R stepped in 20 us after its start, 1 mV range; transistors | at least -10, at most 10 mV | 5.4988 | slow_cold | extracted | met on the schematic |
+| vamp minus VCM at the end of the shortest SETTLE (2 ms), V_in 25 mV below V_R stepped in 20 us after its start, 1 mV range; transistors | at least -10, at most 10 mV | 5.4935 | slow_cold | extracted | met on the schematic |
 | vamp minus VCM at the end of the shortest SETTLE (2 ms), V_in 25 mV above V_R stepped in 20 us after its start, 3 mV range; transistors | at least -10, at most 10 mV | -2.8173 | slow_cold | extracted | met on the schematic |
 | vamp minus VCM at the end of the shortest SETTLE (2 ms), V_in 25 mV below V_R stepped in 20 us after its start, 3 mV range; transistors | at least -10, at most 10 mV | 2.175 | slow_cold | extracted | met on the schematic |
-| vamp minus VCM at the end of the shortest SETTLE from vamp and vint at the upper rail, 1 mV range; transistors | at least -10, at most 10 mV | -0.2471 | tt | extracted | met on the schematic |
-| vamp minus VCM at the end of the shortest SETTLE from vamp and vint at the upper rail, 3 mV range; transistors | at least -10, at most 10 mV | -0.2475 | tt | extracted | met on the schematic |
+| vamp minus VCM at the end of the shortest SETTLE from vamp and vint at the upper rail, 1 mV range; transistors | at least -10, at most 10 mV | -0.247 | tt | extracted | met on the schematic |
+| vamp minus VCM at the end of the shortest SETTLE from vamp and vint at the upper rail, 3 mV range; transistors | at least -10, at most 10 mV | -0.2483 | slow_cold | extracted | met on the schematic |
 | rising edges for 20 periods of a 1.5x tooth after SETTLE from vamp and vint at the upper rail, 1 mV range; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
-| rising edges for 20 periods of a 1.5x tooth after SETTLE from vamp and vint at the upper rail, 3 mV range; transistors | at least 20, at most 20  | 21 | slow_cold | extracted | missed on the schematic |
+| rising edges for 20 periods of a 1.5x tooth after SETTLE from vamp and vint at the upper rail, 3 mV range; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
 | rising edges for 20 periods of a 1.5x tooth after RANGE moves from the 1 mV to the 3 mV range under SETTLE with V_in 25 mV above V_R held on vint; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
 | rising edges for 20 periods of a 1.5x tooth after RANGE moves from the 3 mV to the 1 mV range under SETTLE with V_in 25 mV below V_R held on vint; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
-| rising edges for 20 periods of a 1.5x tooth after power-up from 0 V and a SETTLE pulse, 1 mV range; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
+| rising edges for 20 periods of a 1.5x tooth at 1 kHz after power-up from 0 V in 100 us with no offset, SETTLE from 0.2 to 2.2 ms and the channel bench's two triangles, 1 mV range; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
+| rising edges for 20 periods of a 1.5x tooth at 1 kHz starting on its rising half 0.5 ms after SETTLE, raised for 2 ms on a running channel with OUT low, 1 mV range; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
+| rising edges for 20 periods of a 1.5x tooth at 1 kHz starting on its rising half 0.5 ms after SETTLE, raised for 2 ms on a running channel with OUT low, 3 mV range; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
+| rising edges for 20 periods of a 1.5x tooth at 1 kHz starting on its rising half 0.5 ms after SETTLE, after power-up from 0 V in 10 us with V_in 25 mV below V_R and SETTLE for 2 ms from 0.1 ms later, 1 mV range; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
+| rising edges for 20 periods of a 1.5x tooth at 1 kHz starting on its rising half 0.5 ms after SETTLE, after power-up from 0 V in 10 us with V_in 25 mV below V_R and SETTLE for 2 ms from 0.1 ms later, 3 mV range; transistors | at least 20, at most 20  | 20 | tt | extracted | met on the schematic |
 | an ideal 40 GOhm in place of the switched resistor, read by the dcr measurement | at least 39.6, at most 40.4 GOhm | 40.001 | fast_hot | extracted | met on the schematic |
 | magnitude of the mean current into sumi with the T-switch held open, 27 C; transistors | at most 0.01 pA | 1.5869e-06 | tt | extracted | met on the schematic |
 | one bias element with +50 mV across it, junctions and gmin included; transistors | at least 600 GOhm | 2969 | fast_hot | not in the bench | met on the schematic |
@@ -176,7 +180,7 @@ run named in section 2.
 | Case | Bench | Result over the three corners |
 |---|---|---|
 | 2 Hz, 1.5x, both ranges, three periods after SETTLE | slow_1mv, slow_3mv | no edge; open in `signoff/pending` |
-| 1 kHz, 1.5x, both ranges, 20 periods after two triangles | channel | 20 edges, delay at most 8.0 us |
+| 1 kHz, 1.5x, both ranges, 20 periods after two triangles | channel | 20 edges, delay at most 7.7 us |
 | 1 kHz, 20x for 10 ms, then 1.5x, 1 mV range | overload | exactly one edge in each period from the second |
 | 1 s at rest on a gap, then to 200 Hz in 0.5 s, 1.5x, 1 mV range | restart | exactly one edge in each of teeth 2 to 50 |
 | SETTLE from vamp and vint at the upper rail, then the channel's field | upper_rail | vamp within 0.25 mV of VCM at the end of SETTLE; 20 edges |
@@ -186,9 +190,9 @@ run named in section 2.
 
 Runs by hand outside CI (`signoff/user/user.toml`, design note on the
 channel as a user runs it) gave exactly one edge per period at 5, 10, 20
-and 50 Hz and at 5 kHz (1.2x and 1.5x), after a 20x overload, and on a
-1.5x tooth at 1 kHz starting on its mean going up 0.5 ms after the
-shortest SETTLE (held from the operating point), at tt.
+and 50 Hz and at 5 kHz (1.2x and 1.5x), and on a 1.5x tooth at 1 kHz
+starting on its mean going up 0.5 ms after the shortest SETTLE (held from
+the operating point), at tt.
 
 SETTLE must be asserted only after VDD has reached 1.62 V and REF, VIN and
 VR are steady, and held for at least 2 ms. Its rising edge fires a reset of
