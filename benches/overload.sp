@@ -28,14 +28,10 @@ bfield    bfield 0 v = -(time < tswitch ? big : tooth)*sin(2*pi*1k*(time - tstar
 set wr_singlescale
 set wr_vecnames
 tran 2u $&tstop 0 2u
-set bounds = ( )
-let k = 1
-while k < 21
-  let bound = tswitch + k*1m
-  set bounds = ( $bounds $&bound )
-  let k = k + 1
-end
+let bounds_from = tswitch + 1m
+let bounds_step = 1m
+let bounds_count = 19
 set stem = overload_1mv
-.include teeth.ctl
+.include periods.ctl
 .endc
 .end

@@ -14,15 +14,11 @@ set wr_singlescale
 set wr_vecnames
 tran 1m $&tstop 0 1m
 
-set bounds = ( )
-let k = 0
-while k < 4
-  let bound = tsine + k*period
-  set bounds = ( $bounds $&bound )
-  let k = k + 1
-end
+let bounds_from = tsine
+let bounds_step = period
+let bounds_count = 3
 set stem = slow_{$range}mv
-.include teeth.ctl
+.include periods.ctl
 
 let begin = tsine + 2*period
 let last  = tsine + 3*period

@@ -10,11 +10,7 @@ reset
 let step = 0.005/$rate
 let stop = 2.5e-3 + $count/$rate + 1e-4
 tran $&step $&stop 0 $&step
-set bounds = ( )
-let k = 0
-while k <= $count
-  let bound = 2.5e-3 + k/$rate
-  set bounds = ( $bounds $&bound )
-  let k = k + 1
-end
-.include teeth.ctl
+let bounds_from = 2.5e-3
+let bounds_step = 1/$rate
+let bounds_count = $count
+.include periods.ctl

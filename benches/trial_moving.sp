@@ -31,15 +31,11 @@ foreach phase 0 90 180 270
   alterparam phase = $phase
   reset
   tran 2u $&tstop 0 2u
-  set bounds = ( )
-  let k = 0
-  while k <= 40
-    let bound = 5m + k*1m
-    set bounds = ( $bounds $&bound )
-    let k = k + 1
-  end
+  let bounds_from = 5m
+  let bounds_step = 1m
+  let bounds_count = 40
   set stem = moving_p{$phase}
-  .include teeth.ctl
+  .include periods.ctl
 end
 .endc
 .end

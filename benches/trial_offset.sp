@@ -25,14 +25,10 @@ vfield    bfield 0 sin(0 {-tooth} 100 {tsine})
 set wr_singlescale
 set wr_vecnames
 tran 50u $&tstop 0 50u
-set bounds = ( )
-let k = 0
-while k <= 400
-  let bound = 2.5e-3 + k*10m
-  set bounds = ( $bounds $&bound )
-  let k = k + 1
-end
+let bounds_from = 2.5e-3
+let bounds_step = 10m
+let bounds_count = 400
 set stem = offset_1mv
-.include teeth.ctl
+.include periods.ctl
 .endc
 .end
