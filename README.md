@@ -38,7 +38,7 @@ through C3 to the amplifier's non-inverting node.
 ## 2. Results
 
 <!-- results begin: written by scripts/results_table.tcl -->
-The table below was written from the sign-off run (signoff run signoff/tooth_afe.toml) that .ci/run made on a clean clone of commit ecaefdc on 2026-12-21, at tt, slow_cold and fast_hot with 16 mismatch samples on the trip and rest rows; Worst is the worst figure over the corners and samples that ran. The column servo_core says extracted where the row's bench holds the drawn core, which is then simulated from its capacitance extraction; the other blocks are simulated from their schematics, which the Status column calls the schematic. That .ci/run took 1190 s on 8 cores, against an aim of 30 minutes.
+The table below was written from the sign-off run (signoff run signoff/tooth_afe.toml) that .ci/run made on a clean clone of commit 93d0c59 on 2026-12-21, at tt, slow_cold and fast_hot with 16 mismatch samples on the trip and rest rows; Worst is the worst figure over the corners and samples that ran. The column servo_core says extracted where the row's bench holds the drawn core, which is then simulated from its capacitance extraction; the other blocks are simulated from their schematics, which the Status column calls the schematic. That .ci/run took 864 s on 8 cores, against an aim of 30 minutes.
 
 | Row | Limit | Worst | Where | servo_core | Status |
 |---|---|---|---|---|---|
